@@ -1,0 +1,55 @@
+# Build and check cavsd2. Benches run through signoff, whose decks need ngspice
+# and the sky130A kit under $(PDK_ROOT).
+
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+CONFIG := signoff/cavsd2.toml
+
+.PHONY: all setup tools conversion test pytest signoff pending switch-ron window-check clean
+
+all: conversion
+
+# TOOLS
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	/usr/bin/python3 -m venv $(VENV)
+	$(PY) -m pip install -q numpy pytest
+	touch $@
+
+tools:
+	@for tool in ngspice signoff patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
+
+# MAIN JOB
+conversion: setup tools
+	signoff sim $(CONFIG) modulator --corner tt
+
+# TESTS
+test: pytest signoff pending
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup tools
+	signoff run $(CONFIG)
+
+pending:
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+# RECORDED SWEEPS
+switch-ron: setup tools
+	signoff sim $(CONFIG) switch_ron --corner ss_cold
+
+window-check: setup
+	$(PY) scripts/calibration_window.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,207 @@
+loop2: OTA2 and CMFB2 loop gain in the p2 and p1 integrator configurations
+
+* Loop gain by Tian's method: a series voltage source and a shunt current source
+* at each break, driven in two ac runs. The differential break is between each
+* summing node and its OTA gate, the common-mode break between CMFB2's cmc and
+* the folding sink gates. Suffix 2 marks the p2 configuration, suffix 1 the p1 one,
+* each with its own bias cell.
+*
+* The CMFB capacitors leave cmc with no DC path in a static phase. A 1e12 H inductor
+* holds it at the switched-capacitor steady state, v(cmc) = outcm - vcm + vbn, and a
+* unity-gain servo holds the summing nodes at vcmi the same way. Inductors, not large
+* resistors, because junction leakage on cmc drops volts across a teraohm. Both paths
+* are noiseless and open above a few hertz.
+
+* SUPPLY, REFERENCES, CLOCK LEVELS
+Vdd vdd 0 {vdd}
+Vvcm vcmsrc 0 0.8
+Rvcm vcmsrc vcm 100
+Vvcmi vcmisrc 0 0.45
+Rvcmi vcmisrc vcmi 100
+Vhi hisrc 0 {vdd}
+Vlo losrc 0 0
+Rhi hisrc hi 100
+Rlo losrc lo 100
+
+* P2 CONFIGURATION
+Vdd_bias2 vdd vddb2 0
+Vdd_ota2 vdd vdda2 0
+Iref2 vdd ibias2 10u
+Xbias2 ibias2 vbp2 vbpc2 vbnc2 vbn2 vddb2 0 cavsd2_bias
+Xamp2 gp2 gn2 outp2 outn2 cmcg2 vbp2 vbpc2 vbnc2 vdda2 0 cavsd2_ota2
+Xcmfb2 outp2 outn2 cmcfb2 vcm vbn2 lo hi hi lo vdd 0 cavsd2_cmfb2 $ p2 high: refresh caps on vcm and vbn
+
+* Cs2 through its two p2 switches (400 ohm each) to the reference, Ci2 across
+Cs2p sump2 csp2 0.5p
+Rs2p csp2 vcmi 800
+Cs2n sumn2 csn2 0.5p
+Rs2n csn2 vcmi 800
+Ci2p sump2 outn2 1p
+Ci2n sumn2 outp2 1p
+Cpar2p sump2 0 15f $ switch junctions and plate parasitics
+Cpar2n sumn2 0 15f
+Cw2p outp2 0 100f $ wiring
+Cw2n outn2 0 100f
+Ccmp2p outp2 0 20f $ comparator input
+Ccmp2n outn2 0 20f
+
+Vdp2 gp2 sump2 dc 0 ac 0
+Vdn2 gn2 sumn2 dc 0 ac 0
+Idp2 0 gp2 dc 0 ac 0
+Idn2 0 gn2 dc 0 ac 0
+Vcb2 cmcg2 cmcfb2 dc 0 ac 0
+Icb2 0 cmcg2 dc 0 ac 0
+
+Ecm2 cmop2 0 vol='v(outp2)/2 + v(outn2)/2 - v(vcm) + v(vbn2)'
+Lcm2 cmop2 cmcfb2 1e12
+Esp2 spop2 0 vol='v(vcmi) - (v(outp2) - v(outn2))/2'
+Esn2 snop2 0 vol='v(vcmi) + (v(outp2) - v(outn2))/2'
+Lsp2 spop2 sump2 1e12
+Lsn2 snop2 sumn2 1e12
+
+* P1 CONFIGURATION
+Iref1 vdd ibias1 10u
+Xbias1 ibias1 vbp1 vbpc1 vbnc1 vbn1 vdd 0 cavsd2_bias
+Xamp1 gp1 gn1 outp1 outn1 cmcg1 vbp1 vbpc1 vbnc1 vdd 0 cavsd2_ota2
+Xcmfb1 outp1 outn1 cmcfb1 vcm vbn1 hi lo lo hi vdd 0 cavsd2_cmfb2 $ p1 high: refresh caps shared
+
+* Cs2 is switched away, the open p2a switch leaves its junction on the summing node
+Ci1p sump1 outn1 1p
+Ci1n sumn1 outp1 1p
+Cpar1p sump1 0 8f
+Cpar1n sumn1 0 8f
+Cw1p outp1 0 100f $ wiring
+Cw1n outn1 0 100f
+Ccmp1p outp1 0 20f $ comparator input
+Ccmp1n outn1 0 20f
+
+Vdp1 gp1 sump1 dc 0 ac 0
+Vdn1 gn1 sumn1 dc 0 ac 0
+Idp1 0 gp1 dc 0 ac 0
+Idn1 0 gn1 dc 0 ac 0
+Vcb1 cmcg1 cmcfb1 dc 0 ac 0
+Icb1 0 cmcg1 dc 0 ac 0
+
+Ecm1 cmop1 0 vol='v(outp1)/2 + v(outn1)/2 - v(vcm) + v(vbn1)'
+Lcm1 cmop1 cmcfb1 1e12
+Esp1 spop1 0 vol='v(vcmi) - (v(outp1) - v(outn1))/2'
+Esn1 snop1 0 vol='v(vcmi) + (v(outp1) - v(outn1))/2'
+Lsp1 spop1 sump1 1e12
+Lsn1 snop1 sumn1 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* OPERATING POINT
+op
+let tail_vds = v(vdda2) - v(xamp2.tail)
+let tail_vdsat = @m.xamp2.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_headroom_mv = 1000 * (tail_vds - abs(tail_vdsat))
+let i_ota_ua = 1e6 * i(vdd_ota2)
+let i_bias_ua = 1e6 * i(vdd_bias2) + 10
+let outcm_mv = 1000 * (v(outp2) + v(outn2)) / 2
+let cmc_mv = 1000 * v(cmcg2)
+let vbn_mv = 1000 * v(vbn2)
+let fold_mv = 1000 * v(xamp2.foldp)
+echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "i_ota2_ua = $&i_ota_ua"
+echo "i_bias_ua = $&i_bias_ua"
+echo "outcm_mv = $&outcm_mv"
+echo "cmc_mv = $&cmc_mv"
+echo "vbn_mv = $&vbn_mv"
+echo "fold_mv = $&fold_mv"
+
+* DIFFERENTIAL LOOP, VOLTAGE RUN
+alter vdp2 acmag = 0.5
+alter vdn2 acmag = 0.5
+alter vdn2 acphase = 180
+alter vdp1 acmag = 0.5
+alter vdn1 acmag = 0.5
+alter vdn1 acphase = 180
+ac dec 20 1 10g
+let dv2 = v(gp2) - v(gn2)
+let di2 = i(vdp2) - i(vdn2)
+let dv1 = v(gp1) - v(gn1)
+let di1 = i(vdp1) - i(vdn1)
+let gain = (v(outp2) - v(outn2)) / (v(gp2) - v(gn2))
+let a0_db = db(gain[0])
+let gain1 = (v(outp1) - v(outn1)) / (v(gp1) - v(gn1))
+echo "a0_db = $&a0_db"
+
+* DIFFERENTIAL LOOP, CURRENT RUN
+alter vdp2 acmag = 0
+alter vdn2 acmag = 0
+alter vdp1 acmag = 0
+alter vdn1 acmag = 0
+alter idp2 acmag = 0.5
+alter idn2 acmag = 0.5
+alter idn2 acphase = 180
+alter idp1 acmag = 0.5
+alter idn1 acmag = 0.5
+alter idn1 acphase = 180
+ac dec 20 1 10g
+let dv2 = v(gp2) - v(gn2)
+let di2 = i(vdp2) - i(vdn2)
+let dv1 = v(gp1) - v(gn1)
+let di1 = i(vdp1) - i(vdn1)
+let t2 = -1 / (1 - 1 / (2 * (ac1.di2 * dv2 - ac1.dv2 * di2) + ac1.dv2 + di2))
+let t1 = -1 / (1 - 1 / (2 * (ac1.di1 * dv1 - ac1.dv1 * di1) + ac1.dv1 + di1))
+
+* feedback factor, loop gain over the loaded OTA gain
+let beta2 = abs(t2 / ac1.gain)
+let beta1 = abs(t1 / ac1.gain1)
+meas ac beta2_at find beta2 at=1e6
+meas ac beta1_at find beta1 at=1e6
+echo "beta_p2 = $&beta2_at"
+echo "beta_p1 = $&beta1_at"
+
+let tr = real(t2)
+let ti = imag(t2)
+wrdata loop2_dm_p2.dat tr ti
+let tr = real(t1)
+let ti = imag(t1)
+wrdata loop2_dm_p1.dat tr ti
+
+* COMMON-MODE LOOP, VOLTAGE RUN
+alter idp2 acmag = 0
+alter idn2 acmag = 0
+alter idp1 acmag = 0
+alter idn1 acmag = 0
+alter vcb2 acmag = 1
+alter vcb1 acmag = 1
+ac dec 20 1 10g
+let cv2 = v(cmcg2)
+let ci2 = i(vcb2)
+let cv1 = v(cmcg1)
+let ci1 = i(vcb1)
+
+* COMMON-MODE LOOP, CURRENT RUN
+alter vcb2 acmag = 0
+alter vcb1 acmag = 0
+alter icb2 acmag = 1
+alter icb1 acmag = 1
+ac dec 20 1 10g
+let cv2 = v(cmcg2)
+let ci2 = i(vcb2)
+let cv1 = v(cmcg1)
+let ci1 = i(vcb1)
+let t2 = -1 / (1 - 1 / (2 * (ac3.ci2 * cv2 - ac3.cv2 * ci2) + ac3.cv2 + ci2))
+let t1 = -1 / (1 - 1 / (2 * (ac3.ci1 * cv1 - ac3.cv1 * ci1) + ac3.cv1 + ci1))
+let tr = real(t2)
+let ti = imag(t2)
+wrdata loop2_cm_p2.dat tr ti
+let tr = real(t1)
+let ti = imag(t1)
+wrdata loop2_cm_p1.dat tr ti
+
+* INPUT NOISE, P2 CONFIGURATION
+alter icb2 acmag = 0
+alter icb1 acmag = 0
+alter vdp2 acmag = 1
+noise v(outp2, outn2) vdp2 dec 10 1 16k
+let noise_uv = 1e6 * inoise_total
+echo "noise_uv = $&noise_uv"
+.endc
+.end

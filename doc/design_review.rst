@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification
+and the plan, and a second time from the plan alone (N1 and N2). Each row below
+is a case that broke the plan, the fix we carry, and the bench, row or run that
+covers it. Rows marked *pending* name a part that is not built yet; the case
+stays on ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - At ss, -40 C and 1.62 V a standard-threshold transmission gate passing
+       0.9 V has about 100 kOhm, so int2's input, the CMFB refresh and the cal
+       short stop settling.
+     - serious
+     - Every switch on a node between 0.5 and 1.2 V is an lvt transmission
+       gate, sized from a Ron sweep at ss_cold. Only the input switches are
+       bootstrapped.
+     - ``make switch-ron`` (results in the switch on-resistance notes) and the
+       rows swboot_ron and tgate1_tau to nswitch2_tau at ss_cold; rows
+       dc_error and startup at ss_cold (modulator bench).
+   * - R2
+     - pfet_01v8 input pairs reach abs(Vth) = 1.1 V at ss_cold, which starves the
+       tail at vcmi = 0.45 V.
+     - serious
+     - Both input pairs are pfet_01v8_lvt with the well on the common source.
+     - loop1 and loop2 print tail_headroom_mv at every corner (no row); pm rows
+       at ss_cold.
+   * - R3
+     - A plain 4096-cycle count errs by up to 3.2 LSB because int1 spans about
+       0.8 FS near zero input.
+     - serious
+     - The count is weighted by a window that falls to zero at both ends (see
+       N1, which replaces the running-count form of this fix).
+     - *pending*: trim rows offset_cal and cal_steps at both slow corners.
+   * - R4
+     - The noise budget had quantization at 6 uV and left out flicker noise, so
+       sndr fails at ss_hot.
+     - serious
+     - OTA1 sized for flicker (folding sinks about 300 um2, pair and top sources
+       about 100 um2), in-band noise at most 13 uV at ss_hot. The stretch row is
+       expected to stay unmet.
+     - loop1 prints noise_uv from .noise at every corner (no row); *pending*:
+       sndr on the model.
+   * - R5
+     - CI needs about 230 CPU-minutes, over the 30-minute aim.
+     - serious
+     - Faults sit on short benches, offset_pre runs at tt and ss_cold only.
+     - ``.ci/run`` prints its wall time; the README lists each bench's CPU time.
+   * - R6
+     - Loop benches covered p2 only; in p1 the feedback factor is 0.92 and the
+       margin falls.
+     - minor
+     - loop1 and loop2 run both configurations with their own loads and print
+       the lower margin.
+     - rows pm_ota1, pm_cmfb1, pm_ota2, pm_cmfb2; planted fault
+       ota1_long_cascode.
+   * - R7
+     - cal shorting the Cs1 input plates in both phases removes the DAC charge,
+       so the search ends at code 0 or 63.
+     - minor
+     - cal replaces only the p1 input connection with a switch to vcm; p2 and
+       the DAC run as usual.
+     - offset bench (runs in cal mode with the loop closed); row cal_isolation.
+   * - R8
+     - From code 32 the trim reaches 18.4 mV at ss_cold, just above the 18 mV
+       that offset_pre allows.
+     - minor
+     - No change; the range is printed and a sample outside it fails
+       offset_cal visibly.
+     - *pending*: trim bench.
+   * - R9
+     - Calibration started at power-up counts start-up cycles into the MSB
+       decision.
+     - minor
+     - The FSM waits 128 cycles before the first count.
+     - *pending*: FSM bench and cal_cycles.
+   * - R10
+     - Slewing was budgeted at half its charge, and 50 uA folds leave the
+       slewing side's cascode without current.
+     - minor
+     - Folds carry 0.7 of the tail or more; time margin taken as 2.
+     - row settle (schematic until int1 is drawn); row power.
+   * - N1
+     - The accumulated running count weights the bits 4096 down to 1, a ramp,
+       so int1's state at the window start enters the result to first order.
+       On the ideal loop with a 0.8 mV offset and int1 starting at -0.8 and
+       +0.8 FS the ramp errs by -0.47 and +0.47 mV, against 0.001 mV for a
+       symmetric triangle (``make window-check``).
+     - serious
+     - The FSM weights the bits 1 to 2048 and back down to 1 over the same
+       4096 cycles, and its decision threshold is scaled to that window's
+       total weight (see the calibration notes).
+     - *pending*: FSM bench cases from railed int1 states; offset_cal,
+       cal_steps.
+   * - N2
+     - No transistor bench asserted cal with a live input, so a swboot enable
+       that ignored cal would pass every row while the die calibrates against
+       its input.
+     - serious
+     - The offset bench runs with cal high and a half-scale input, reverses
+       the input once and requires the same offset.
+     - offset bench; row cal_isolation (at most 0.1 mV change, tt); planted
+       fault swboot_ignores_cal.
