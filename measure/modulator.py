@@ -11,7 +11,7 @@ import numpy as np
 
 from measure.sinc2 import decimate, error_pct
 from measure.startup import settle_time
-from measure.waves import WaveError, crossings, read_wrdata, sample
+from measure.waves import WaveError, crossings, read_clocked, sample
 
 VECTORS = ["clk", "dout", "cm1", "cm2", "vin", "vref", "vcm", "vsupply"]
 COUNTED = 256
@@ -19,11 +19,8 @@ CM_TOLERANCE = 0.020
 
 
 def measure(path, counted=COUNTED):
-    waves = read_wrdata(path, VECTORS)
+    waves, supply = read_clocked(path, VECTORS)
     time = waves["time"]
-    supply = float(np.median(waves["vsupply"][len(time) // 2:]))
-    if supply < 1.0:
-        raise WaveError(f"supply reads {supply:.3f} V at the end of the run")
     half = supply / 2
 
     # counted bits at clk fall

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import WaveError, crossings, read_wrdata, sample
+from measure.waves import WaveError, crossings, read_clocked, sample
 
 VECTORS = ["clk", "dout", "out1", "vref", "vin", "vsupply"]
 GAIN = 0.5          # Cs1 / Ci1
@@ -21,11 +21,8 @@ CYCLES = 10
 
 def offsets(path, cycles=CYCLES, gain=GAIN):
     """Input-referred offsets in volts with the input positive and then reversed."""
-    waves = read_wrdata(path, VECTORS)
+    waves, supply = read_clocked(path, VECTORS)
     time = waves["time"]
-    supply = float(np.median(waves["vsupply"][len(time) // 2:]))
-    if supply < 1.0:
-        raise WaveError(f"supply reads {supply:.3f} V")
     half = supply / 2
     falls = crossings(time, waves["clk"], half, rising=False)
     polarity = np.sign(sample(time, waves["vin"], falls))

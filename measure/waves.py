@@ -43,6 +43,18 @@ def read_wrdata(path, names):
     return waves
 
 
+def read_clocked(path, names):
+    """Waves of a clocked record and the supply level, read late in the record.
+
+    names must hold "vsupply"; a supply under 1 V means the run never came up.
+    """
+    waves = read_wrdata(path, names)
+    supply = float(np.median(waves["vsupply"][len(waves["time"]) // 2:]))
+    if supply < 1.0:
+        raise WaveError(f"supply reads {supply:.3f} V late in the record")
+    return waves, supply
+
+
 def crossings(time, wave, level, rising):
     """Times at which wave crosses level in one direction, linearly interpolated."""
     above = wave > level

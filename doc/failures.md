@@ -42,3 +42,15 @@ With the bottom plate of the bootstrap capacitor released together with the
 switch clock, bot fell to -0.45 V and overstressed the devices driven by the
 clock (2.24 V at ff_cold). The bottom plate is now held at vss for 1.5 to
 3.6 ns after the clock rises.
+
+## Modulator at ss_cold read 7.1% FS
+
+The first ss_cold run of the modulator bench decimated 0.429 for a 0.5 input.
+Its dout changed 125 to 140 ns after clk rose in ten of 340 cycles, in p2,
+where the DAC reads the bit. The integrators followed the ideal loop update to
+within 1 mV, so the error came from the bits. A record of the comparator showed
+its latch flipping within one 1.5 ns time step near the p1a edge, with p1 still
+high, and a rerun of the same 5 us window with a 0.2 ns maximum step had no such
+flip. ngspice had been allowed 5 ns steps. The modulator and offset decks now
+take 0.5 ns at most, and the modulator at ss_cold then read 0.500 (error below
+0.001% FS).
