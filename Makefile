@@ -9,7 +9,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIG := signoff/cavsd2.toml
 
-.PHONY: all setup tools conversion test pytest signoff pending switch-ron window-check clean
+.PHONY: all setup tools conversion test pytest layout layout-png signoff pending switch-ron window-check clean
 
 all: conversion
 
@@ -22,23 +22,34 @@ $(VENV)/.done:
 	touch $@
 
 tools:
-	@for tool in ngspice signoff patch; do \
+	@for tool in ngspice signoff patch magic klayout; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
 
 # MAIN JOB
 conversion: setup tools
-	signoff sim $(CONFIG) modulator --corner tt
+	bash scripts/conversion.sh
 
 # TESTS
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup tools
-	signoff run $(CONFIG)
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cavsd2_int1core.tcl </dev/null
+
+layout-png: layout
+	klayout -zz -r layout/png.py
+
+# both configurations at once, the drawn core's beside the modulator's
+signoff: setup tools layout
+	bash scripts/signoff.sh
 
 pending:
 	@echo "--- signoff/pending"

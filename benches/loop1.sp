@@ -1,16 +1,21 @@
-loop1: OTA1 and CMFB1 loop gain in the p2 and p1 integrator configurations
+loop1: OTA1 and CMFB1 loop gain, swing and noise in the p2 and p1 integrator configurations
+.include $ROOT/levels/cavsd2_switch.spice
+.include $ROOT/cells/cavsd2_ota1.spice
+.include $ROOT/cells/cavsd2_cmfb1.spice
 
 * Loop gain by Tian's method: a series voltage source and a shunt current source
 * at each break, driven in two ac runs. The differential break is between each
 * summing node and its OTA gate, the common-mode break between CMFB1's cmc and
 * the folding sink gates. Suffix 2 marks the p2 configuration, suffix 1 the p1 one,
-* each with its own bias cell.
+* each with its own bias cell. The feedback network is the core's own: Cs1 and Ci1
+* in 0.4 pF MIM units with their switches, gates held at the phase's levels.
 *
 * The CMFB capacitors leave cmc with no DC path in a static phase. A 1e12 H inductor
 * holds it at the switched-capacitor steady state, v(cmc) = outcm - vcm + vbn, and a
 * unity-gain servo holds the summing nodes at vcmi the same way. Inductors, not large
 * resistors, because junction leakage on cmc drops volts across a teraohm. Both paths
-* are noiseless and open above a few hertz.
+* are noiseless and open above a few hertz. The servo adds v(offset) to the
+* differential input, so a DC sweep of it walks the output across its swing.
 
 * SUPPLY, REFERENCES, CLOCK LEVELS
 Vdd vdd 0 {vdd}
@@ -18,10 +23,15 @@ Vvcm vcmsrc 0 0.8
 Rvcm vcmsrc vcm 100
 Vvcmi vcmisrc 0 0.45
 Rvcmi vcmisrc vcmi 100
+Vrefp refpsrc 0 1.10
+Rrefp refpsrc vrefp 100
+Vrefn refnsrc 0 0.50
+Rrefn refnsrc vrefn 100
 Vhi hisrc 0 {vdd}
 Vlo losrc 0 0
 Rhi hisrc hi 100
 Rlo losrc lo 100
+Voffset offset 0 0
 
 * P2 CONFIGURATION
 Vdd_bias2 vdd vddb2 0
@@ -33,17 +43,55 @@ Xamp2 gp2 gn2 outp2 outn2 cmcg2 foldp2 foldn2 vbp2 vbpc2 vbnc2 vdda2 0 cavsd2_ot
 Xtrim2 lo lo lo lo lo hi foldp2 foldn2 vbp2 vbpc2 vddt2 0 cavsd2_trimdac $ code 32
 Xcmfb2 outp2 outn2 cmcfb2 vcm vbn2 lo hi hi lo vdd 0 cavsd2_cmfb1 $ p2 high: refresh caps on vcm and vbn
 
-* Cs1 through its two p2 switches (200 ohm each) to the reference, Ci1 across
-Cs2p sump2 csp2 1.6p
-Rs2p csp2 vcmi 400
-Cs2n sumn2 csn2 1.6p
-Rs2n csn2 vcmi 400
-Ci2p sump2 outn2 3.2p
-Ci2n sumn2 outp2 3.2p
-Cpar2p sump2 0 30f $ switch junctions and plate parasitics
-Cpar2n sumn2 0 30f
-Cw2p outp2 0 100f $ wiring
-Cw2n outn2 0 100f
+* Cs1 left plates on the references, cal and the other DAC gate open
+xdacpp2 vrefp ap2 hi lo vdd 0 cavsd2_tgate1
+xdacpn2 vrefn ap2 lo hi vdd 0 cavsd2_tgate1
+xcalp2 vcm ap2 lo hi vdd 0 cavsd2_tgate1
+xdacnp2 vrefn an2 hi lo vdd 0 cavsd2_tgate1
+xdacnn2 vrefp an2 lo hi vdd 0 cavsd2_tgate1
+xcaln2 vcm an2 lo hi vdd 0 cavsd2_tgate1
+xcs2p_0 bp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2p_1 bp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2p_2 bp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2p_3 bp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2n_0 bn2 an2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2n_1 bn2 an2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2n_2 bn2 an2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs2n_3 bn2 an2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* Cs1 right plates on the summing nodes, Ci1 across
+xholdp2 bp2 vcmi lo 0 cavsd2_nswitch1
+xholdn2 bn2 vcmi lo 0 cavsd2_nswitch1
+xsump2 bp2 sump2 hi 0 cavsd2_nswitch1
+xsumn2 bn2 sumn2 hi 0 cavsd2_nswitch1
+xci2p_0 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_1 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_2 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_3 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_4 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_5 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_6 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2p_7 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_0 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_1 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_2 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_3 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_4 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_5 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_6 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci2n_7 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* int2's input gates open, its Cs2 plates on the references
+xin2p2 outp2 a2p2 lo hi vdd 0 cavsd2_tgate2
+xin2n2 outn2 a2n2 lo hi vdd 0 cavsd2_tgate2
+xref2p2 vrefp a2p2 hi lo vdd 0 cavsd2_tgate2
+xref2n2 vrefn a2n2 hi lo vdd 0 cavsd2_tgate2
+
+* wire loads of cavsd2_int1
+Cwfp2 foldp2 0 20f
+Cwfn2 foldn2 0 20f
+Cwop2 outp2 0 60f
+Cwon2 outn2 0 60f
 
 Vdp2 gp2 sump2 dc 0 ac 0
 Vdn2 gn2 sumn2 dc 0 ac 0
@@ -54,8 +102,8 @@ Icb2 0 cmcg2 dc 0 ac 0
 
 Ecm2 cmop2 0 vol='v(outp2)/2 + v(outn2)/2 - v(vcm) + v(vbn2)'
 Lcm2 cmop2 cmcfb2 1e12
-Esp2 spop2 0 vol='v(vcmi) - (v(outp2) - v(outn2))/2'
-Esn2 snop2 0 vol='v(vcmi) + (v(outp2) - v(outn2))/2'
+Esp2 spop2 0 vol='v(vcmi) - (v(outp2) - v(outn2))/2 + v(offset)/2'
+Esn2 snop2 0 vol='v(vcmi) + (v(outp2) - v(outn2))/2 - v(offset)/2'
 Lsp2 spop2 sump2 1e12
 Lsn2 snop2 sumn2 1e12
 
@@ -66,17 +114,66 @@ Xamp1 gp1 gn1 outp1 outn1 cmcg1 foldp1 foldn1 vbp1 vbpc1 vbnc1 vdd 0 cavsd2_ota1
 Xtrim1 lo lo lo lo lo hi foldp1 foldn1 vbp1 vbpc1 vdd 0 cavsd2_trimdac $ code 32
 Xcmfb1 outp1 outn1 cmcfb1 vcm vbn1 hi lo lo hi vdd 0 cavsd2_cmfb1 $ p1 high: refresh caps shared
 
-* Cs1 is switched away, the open p2a switch leaves its junction on the summing node
-Ci1p sump1 outn1 3.2p
-Ci1n sumn1 outp1 3.2p
-Cpar1p sump1 0 15f
-Cpar1n sumn1 0 15f
-Cw1p outp1 0 100f $ wiring
-Cw1n outn1 0 100f
-Cl1p outp1 ls1p 0.5p $ Cs2 sampled in p1, through its two switches
-Rl1p ls1p vcmi 400
-Cl1n outn1 ls1n 0.5p
-Rl1n ls1n vcmi 400
+* Cs1 on vcm and vcmi in cal mode, its p2a switch open on the summing node
+xdacpp1 vrefp ap1 lo hi vdd 0 cavsd2_tgate1
+xdacpn1 vrefn ap1 lo hi vdd 0 cavsd2_tgate1
+xcalp1 vcm ap1 hi lo vdd 0 cavsd2_tgate1
+xdacnp1 vrefn an1 lo hi vdd 0 cavsd2_tgate1
+xdacnn1 vrefp an1 lo hi vdd 0 cavsd2_tgate1
+xcaln1 vcm an1 hi lo vdd 0 cavsd2_tgate1
+xcs1p_0 bp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1p_1 bp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1p_2 bp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1p_3 bp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1n_0 bn1 an1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1n_1 bn1 an1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1n_2 bn1 an1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcs1n_3 bn1 an1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xholdp1 bp1 vcmi hi 0 cavsd2_nswitch1
+xholdn1 bn1 vcmi hi 0 cavsd2_nswitch1
+xsump1 bp1 sump1 lo 0 cavsd2_nswitch1
+xsumn1 bn1 sumn1 lo 0 cavsd2_nswitch1
+xci1p_0 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_1 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_2 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_3 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_4 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_5 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_6 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1p_7 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_0 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_1 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_2 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_3 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_4 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_5 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_6 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xci1n_7 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* LOAD, INT2 SAMPLING INT1
+* Cs2's p2a switch is open, so its far side is tied to vcmi in place of int2's summing node.
+xin2p1 outp1 a2p1 hi lo vdd 0 cavsd2_tgate2
+xin2n1 outn1 a2n1 hi lo vdd 0 cavsd2_tgate2
+xref2pp1 vrefp a2p1 lo hi vdd 0 cavsd2_tgate2
+xref2pn1 vrefn a2p1 lo hi vdd 0 cavsd2_tgate2
+xref2np1 vrefn a2n1 lo hi vdd 0 cavsd2_tgate2
+xref2nn1 vrefp a2n1 lo hi vdd 0 cavsd2_tgate2
+xcsint2p1 b2p1 a2p1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsint2n1 b2n1 a2n1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xhold2p1 b2p1 vcmi hi 0 cavsd2_nswitch2
+xhold2n1 b2n1 vcmi hi 0 cavsd2_nswitch2
+xsum2p1 b2p1 vcmi lo 0 cavsd2_nswitch2
+xsum2n1 b2n1 vcmi lo 0 cavsd2_nswitch2
+
+* wire loads of cavsd2_int1 and cavsd2_int2
+Cwfp1 foldp1 0 20f
+Cwfn1 foldn1 0 20f
+Cwop1 outp1 0 60f
+Cwon1 outn1 0 60f
+Cwap1 a2p1 0 20f
+Cwan1 a2n1 0 20f
+Cwbp1 b2p1 0 10f
+Cwbn1 b2n1 0 10f
 
 Vdp1 gp1 sump1 dc 0 ac 0
 Vdn1 gn1 sumn1 dc 0 ac 0
@@ -91,7 +188,6 @@ Esp1 spop1 0 vol='v(vcmi) - (v(outp1) - v(outn1))/2'
 Esn1 snop1 0 vol='v(vcmi) + (v(outp1) - v(outn1))/2'
 Lsp1 spop1 sump1 1e12
 Lsn1 snop1 sumn1 1e12
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -208,5 +304,20 @@ alter vdp2 acmag = 1
 noise v(outp2, outn2) vdp2 dec 10 1 16k
 let noise_uv = 1e6 * inoise_total
 echo "noise_uv = $&noise_uv"
+
+* WHITE NOISE, P2 CONFIGURATION
+noise v(outp2, outn2) vdp2 lin 91 1meg 10meg
+setplot previous
+wrdata loop1_noise_p2.dat inoise_spectrum
+
+* SWING, P2 CONFIGURATION
+* The input is the difference of two nodes near 0.45 V at 1/A0 of the output, so
+* the tolerance is tightened for its derivative.
+alter vdp2 acmag = 0
+option reltol=1e-5 vntol=1e-9
+dc voffset -1.2 1.2 0.03
+let vid = v(gp2) - v(gn2)
+let vod = v(outp2) - v(outn2)
+wrdata loop1_swing_p2.dat vid vod
 .endc
 .end

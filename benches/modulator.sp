@@ -5,7 +5,8 @@ cavsd2 modulator: half-scale DC input from a supply ramp, sinc2-decimated
 .include $ROOT/levels/cavsd2_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* Ramp over 2 us, clock from 3 us, then 340 cycles. The last 256 cycles are counted.
+* Ramp over 2 us, clock from 3 us. The post script counts the 256 cycles that
+* follow start-up, so the record holds them for a start-up of up to 11 us.
 .param period=244.140625n tramp=2u tclock=3u
 .param vinhalf=0.15
 .include $ROOT/benches/pins.spice
@@ -29,16 +30,28 @@ rcal cal 0 1k
 + v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 
 .control
-tran 1n 86u 0 0.5n
-
-* POWER OVER THE COUNTED CYCLES
-meas tran supply_a avg i(vsupply) from=23.5u to=86u
-meas tran supply_v avg v(supply) from=23.5u to=86u
-let power_mw = -supply_a*supply_v*1e3
-echo "power_mw = $&power_mw"
+* TRANSIENT, WITH PROGRESS EVERY 5 US
+* The run pauses at each mark to print how far it has come, since a run takes
+* several minutes.
+let tstop = 74e-6
+let mark = 5e-6
+stop when time > $&mark
+tran 1n $&tstop 0 0.5n
+while mark < tstop
+  echo "progress: $&mark of $&tstop s simulated"
+  delete all
+  let mark = mark + 5e-6
+  if mark < tstop
+    stop when time > $&mark
+  end
+  resume
+end
 
 * RECORD FOR THE POST SCRIPT
-linearize v(clk) v(dout) v(supply) v(inp_s) v(inn_s) v(refp_s) v(refn_s) v(cm_s) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+* The supply charge is integrated on the simulator's own time points, because
+* the linearized record would miss the sub-nanosecond current spikes.
+let qsupply = integ(-i(vsupply))
+linearize v(clk) v(dout) v(supply) qsupply v(inp_s) v(inn_s) v(refp_s) v(refn_s) v(cm_s) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 let clk = v(clk)
 let dout = v(dout)
 let cm1 = (v(xdut.out1p)+v(xdut.out1n))/2
@@ -47,6 +60,6 @@ let vin = v(inp_s)-v(inn_s)
 let vref = v(refp_s)-v(refn_s)
 let vcm = v(cm_s)
 let vsupply = v(supply)
-wrdata modulator.dat clk dout cm1 cm2 vin vref vcm vsupply
+wrdata modulator.dat clk dout cm1 cm2 vin vref vcm vsupply qsupply
 .endc
 .end

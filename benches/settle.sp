@@ -1,6 +1,14 @@
 cavsd2 settle: int1 output 100 ns after a full DAC step, against its final value
 .include $ROOT/levels/cavsd2_switch.spice
 .include $ROOT/levels/cavsd2_int1.spice
+* The drawn core's own configuration supplies only the core, so the deck names
+* the schematic cells around it; signoff's copies come first where it has them.
+.include $ROOT/cells/cavsd2_clkgen.spice
+.include $ROOT/cells/cavsd2_bias.spice
+.include $ROOT/cells/cavsd2_dacsw.spice
+.include $ROOT/cells/cavsd2_trimdac.spice
+.include $ROOT/cells/cavsd2_ota2.spice
+.include $ROOT/cells/cavsd2_cmfb2.spice
 .include $ROOT/levels/cavsd2_int2.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,6 +1,7 @@
 cavsd2 switch on-resistance, 0.3 to 1.3 V
 
 .include $ROOT/levels/cavsd2_switch.spice
+.include $ROOT/cells/cavsd2_swboot.spice
 
 * SUPPLY AND STATIC GATE DRIVE
 vdd vdd 0 {vdd}

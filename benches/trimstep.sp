@@ -1,9 +1,12 @@
-trimstep: OTA1 input-referred offset against the trim code
+trimstep: OTA1 input-referred offset and trim DAC headroom against the trim code
+.include $ROOT/cells/cavsd2_ota1.spice
+.include $ROOT/cells/cavsd2_cmfb1.spice
 
 * OTA1 sits in unity-gain differential feedback at DC, so the differential output
 * equals its input-referred offset to within 1/A0. cmc is held at the CMFB's
 * switched-capacitor steady state, v(cmc) = outcm - vcm + vbn, because the CMFB
-* capacitors carry no DC.
+* capacitors carry no DC. This is a design deck on one OTA1 and trim DAC of its
+* own. The trim bench takes the same transfer on int1 itself.
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -19,12 +22,13 @@ Xamp gp gn outp outn cmc foldp foldn vbp vbpc vbnc vdd 0 cavsd2_ota1
 Xtrim t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc vdd 0 cavsd2_trimdac
 
 * TRIM CODE
-Vt0 t0src 0 0
-Vt1 t1src 0 0
-Vt2 t2src 0 0
-Vt3 t3src 0 0
-Vt4 t4src 0 0
-Vt5 t5src 0 0
+vcode code 0 32
+bt0 t0src 0 v = {vdd} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
+bt1 t1src 0 v = {vdd} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
+bt2 t2src 0 v = {vdd} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
+bt3 t3src 0 v = {vdd} * (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
+bt4 t4src 0 v = {vdd} * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
+bt5 t5src 0 v = {vdd} * (floor(v(code)/32 + 1e-3) - 2*floor(v(code)/64 + 1e-3))
 Rt0 t0src t0 100
 Rt1 t1src t1 100
 Rt2 t2src t2 100
@@ -43,50 +47,25 @@ Clp outp 0 1p $ stands for Ci1, CMFB1 and wiring
 Cln outn 0 1p
 
 .control
+* HEADROOM AT CODE 32
 op
-let high = v(vdd)
-set high = "$&high"
+let unit_vds_mv = 1000 * (v(vdd) - v(xtrim.src5))
+let cascode_vds_mv = 1000 * (v(xtrim.src5) - v(xtrim.mid5))
+echo "unit_vds_mv = $&unit_vds_mv"
+echo "cascode_vds_mv = $&cascode_vds_mv"
 
-* CODE 32
-alter vt5 dc = $high
-op
-let os32 = 1000 * (v(gn) - v(gp))
-set os32 = "$&os32"
-
-* CODE 33
-alter vt0 dc = $high
-op
-let os33 = 1000 * (v(gn) - v(gp))
-set os33 = "$&os33"
-
-* CODE 63
-alter vt1 dc = $high
-alter vt2 dc = $high
-alter vt3 dc = $high
-alter vt4 dc = $high
-op
-let os63 = 1000 * (v(gn) - v(gp))
-set os63 = "$&os63"
-
-* CODE 0
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-alter vt5 dc = 0
-op
-let os0 = 1000 * (v(gn) - v(gp))
-set os0 = "$&os0"
-
-* offsets are kept as variables, since every op starts a new plot
-let trim_step_mv = $os33 - $os32
-let trim_mean_step_mv = ($os63 - $os0) / 63
-let trim_range_up_mv = $os63 - $os32
-let offset32_mv = $os32
+* TRANSFER
+dc vcode 0 63 1
+let os = 1000 * (v(gn) - v(gp))
+let trim_mean_step_mv = (os[63] - os[0]) / 63
+let trim_mid_step_mv = os[32] - os[31]
+let trim_range_up_mv = os[63] - os[32]
+let trim_range_down_mv = os[0] - os[32]
+let offset32_mv = os[32]
 echo "offset32_mv = $&offset32_mv"
-echo "trim_step_mv = $&trim_step_mv"
 echo "trim_mean_step_mv = $&trim_mean_step_mv"
+echo "trim_mid_step_mv = $&trim_mid_step_mv"
 echo "trim_range_up_mv = $&trim_range_up_mv"
+echo "trim_range_down_mv = $&trim_range_down_mv"
 .endc
 .end

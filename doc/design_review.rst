@@ -110,3 +110,95 @@ stays on ``signoff/pending`` until it is.
        the input once and requires the same offset.
      - offset bench; row cal_isolation (at most 0.1 mV change, tt); planted
        fault swboot_ignores_cal.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a whole and one clean-clone CI run was repeated
+(D1 to D4); a second reviewer worked cases through the revised plan with kit
+simulations of its own (V1 to V4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - CI took 2515 s and 214 CPU-minutes on 8 cores, 154 of them in 81
+       whole-modulator offset runs of 115 s; a 2-core machine would need
+       about 110 minutes.
+     - serious
+     - The offset bench runs int1 alone with int2's input network as its
+       load, a bench bit from standard cells and cal high, from a DC hold
+       that presets cmc and the summing nodes (10 s a run). The input
+       reversal has its own one-run bench. The modulator counts the 256
+       cycles after start-up and stops at 74 us. The two configurations run
+       at the same time.
+     - ``.ci/run`` wall time and the README's CPU table; row offset_pre;
+       *pending*: modulator_time (a run is still about 10 to 11 minutes).
+   * - D2
+     - loop1 and loop2 built the feedback network from ideal capacitors and
+       resistors.
+     - minor
+     - loop1 uses the core's MIM units and the project's switch subcircuits
+       with held gates; ideal elements remain in the loop break and the DC
+       hold.
+     - rows pm_ota1 and pm_cmfb1 (beta_p2 0.543, beta_p1 0.668 at ss_hot);
+       *pending*: loop2_network.
+   * - D3
+     - OTA1 keeps its gain above A0/2 over 0.36 V a side at ss_hot against
+       the 0.41 V that int1 needs.
+     - serious
+     - Not mended yet. A candidate with longer cascodes and lower cascode
+       bias reached 0.401 V; the rest needs lower cascode densities in the
+       shared bias and in OTA2.
+     - project row ota1_swing (loop1 DC sweep), *pending*.
+   * - D4
+     - At ff_cold the bootstrap's edges put 2.12 V across the release gate
+       and 2.09 V gate to drain on the bottom-plate switch.
+     - serious
+     - Three attempts are recorded (2.121, 2.072 and 2.021 V). The gate
+       counts the gate-source, gate-drain and drain-source voltage of every
+       MOSFET and the plate voltage of the capacitor; body junctions are
+       printed apart, because the bootstrapped gate sits at vin + vdd over a
+       grounded body by design.
+     - project row swboot_stress (sampler bench), *pending*.
+   * - V1
+     - The trim DAC's 31-to-32 step averaged 0.27 mV against 0.69 mV at
+       ss_cold, with one non-monotonic sample.
+     - serious
+     - The unit sources sat in triode under standard-threshold cascodes, so
+       the MSB carried about 2% less current a unit. lvt cascodes and
+       steering devices scaled with the bit give the mid-code step within
+       1.3% of the mean step (trimstep deck, nominal, all four corners).
+     - *pending*: trim_bench and trim_rows (40-sample rows at both slow
+       corners).
+   * - V2
+     - At the first cut's packing the revised plan needs about 45 minutes of
+       wall time on 8 cores.
+     - serious
+     - As D1; the CPU table in the README is taken from the final run.
+     - ``.ci/run`` wall time.
+   * - V3
+     - .noise over 1 Hz to 16 kHz misses the wideband thermal noise that the
+       integrator samples; at ss_hot 24 nV/rtHz over a 53 MHz noise
+       bandwidth puts 15.5 uV in band.
+     - serious
+     - loop1 prints the white density, the p2 loop's noise bandwidth and the
+       sampled in-band noise. The folding sinks give 75% of the white floor;
+       a candidate reached 11.62 uV at ss_hot.
+     - project row ota1_noise (15.5 uV at ss_hot), *pending*.
+   * - V4
+     - A kind-analog configuration cannot include the locked limits, whose
+       kind is models.
+     - minor
+     - Every locked row stays in the models configuration, which simulates
+       the extracted core. signoff/cavsd2_int1.toml carries DRC, LVS,
+       extraction and the project row settle, and says that its limits are
+       its own.
+     - signoff/cavsd2_int1.toml in CI, with the planted layout fault
+       int1core_ci1_unit_swapped.

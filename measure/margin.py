@@ -8,10 +8,10 @@ class MarginError(Exception):
     pass
 
 
-def read_loop(path):
-    """Return frequency and complex loop gain from a wrdata file (frequency, real, imaginary)."""
+def read_columns(path, count, error=MarginError):
+    """Rows of an ngspice wrdata file written with wr_singlescale, as a float array."""
     if not os.path.isfile(path):
-        raise MarginError(f"{path}: missing")
+        raise error(f"{path}: missing")
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -23,18 +23,26 @@ def read_loop(path):
             except ValueError:
                 if number == 1:
                     continue  # vector names
-                raise MarginError(f"{path}:{number}: not a number: {line.strip()}")
-            if len(values) != 3:
-                raise MarginError(f"{path}:{number}: expected 3 columns, found {len(values)}")
+                raise error(f"{path}:{number}: not a number: {line.strip()}")
+            if len(values) != count:
+                raise error(f"{path}:{number}: expected {count} columns, found {len(values)}")
             rows.append(values)
     if len(rows) < 2:
-        raise MarginError(f"{path}: no loop-gain data")
+        raise error(f"{path}: no data")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise MarginError(f"{path}: non-finite values")
+        raise error(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{path}: first column not increasing")
+    return data
+
+
+def read_loop(path):
+    """Return frequency and complex loop gain from a wrdata file (frequency, real, imaginary)."""
+    data = read_columns(path, 3)
     frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MarginError(f"{path}: frequency not positive and increasing")
+    if frequency[0] <= 0:
+        raise MarginError(f"{path}: frequency not positive")
     return frequency, data[:, 1] + 1j * data[:, 2]
 
 

@@ -1,7 +1,8 @@
-"""Post script of the modulator bench: decimated DC value, its error and start-up time.
+"""Post script of the modulator bench: decimated DC value, its error, power and start-up time.
 
 Reads modulator.dat, written by the deck with wrdata, from $SIGNOFF_DIR (or the
-folder given as the first argument).
+folder given as the first argument). The counted cycles are the 256 that follow
+start-up, and the power is the supply charge over those cycles.
 """
 
 import os
@@ -13,9 +14,16 @@ from measure.sinc2 import decimate, error_pct
 from measure.startup import settle_time
 from measure.waves import WaveError, crossings, read_clocked, sample
 
-VECTORS = ["clk", "dout", "cm1", "cm2", "vin", "vref", "vcm", "vsupply"]
+VECTORS = ["clk", "dout", "cm1", "cm2", "vin", "vref", "vcm", "vsupply", "qsupply"]
 COUNTED = 256
 CM_TOLERANCE = 0.020
+
+
+class StartupError(WaveError):
+    def __init__(self, record):
+        super().__init__(f"the common modes were not within {CM_TOLERANCE * 1e3:.0f} mV of vcm "
+                         f"at the end of the record")
+        self.record = record
 
 
 def measure(path, counted=COUNTED):
@@ -23,11 +31,24 @@ def measure(path, counted=COUNTED):
     time = waves["time"]
     half = supply / 2
 
-    # counted bits at clk fall
+    # common modes at every clock edge
     falls = crossings(time, waves["clk"], half, rising=False)
-    if len(falls) < counted:
-        raise WaveError(f"{len(falls)} clock cycles in the record, fewer than {counted}")
-    counted_at = falls[-counted:]
+    rises = crossings(time, waves["clk"], half, rising=True)
+    edges = np.sort(np.concatenate([rises, falls]))
+    if edges.size == 0:
+        raise WaveError("the clock never crosses half the supply")
+    target = sample(time, waves["vcm"], edges)
+    offsets = [sample(time, waves[name], edges) - target for name in ("cm1", "cm2")]
+    settled = settle_time(edges, offsets, 0.0, CM_TOLERANCE)
+    if settled is None:
+        raise StartupError(float(time[-1]))
+
+    # counted bits at clk fall, from the first fall after start-up
+    after = falls[falls > settled]
+    if len(after) < counted + 1:
+        raise WaveError(f"{len(after)} clock cycles after start-up at {settled * 1e6:.3f} us, "
+                        f"{counted + 1} needed")
+    counted_at = after[:counted]
     levels = sample(time, waves["dout"], counted_at)
     undecided = np.abs(levels - half) > 0.4 * supply
     if not np.all(undecided):
@@ -40,20 +61,18 @@ def measure(path, counted=COUNTED):
         raise WaveError(f"reference reads {vref:.3f} V")
     ideal = vin / vref
 
-    # common modes at every clock edge
-    rises = crossings(time, waves["clk"], half, rising=True)
-    edges = np.sort(np.concatenate([rises, falls]))
-    target = sample(time, waves["vcm"], edges)
-    offsets = [sample(time, waves[name], edges) - target for name in ("cm1", "cm2")]
-    settled = settle_time(edges, offsets, 0.0, CM_TOLERANCE)
+    # supply charge over the counted cycles
+    window = after[[0, counted]]
+    charge = np.diff(sample(time, waves["qsupply"], window))[0]
+    power = charge / np.diff(window)[0] * sample(time, waves["vsupply"], window).mean()
 
     return {
         "dc_value": value,
         "dc_ideal": ideal,
         "dc_error_pct": abs(error_pct(value, ideal)),
         "ones_fraction": float(bits.mean()),
-        "startup_us": None if settled is None else settled * 1e6,
-        "record_us": float(time[-1]) * 1e6,
+        "power_mw": float(power) * 1e3,
+        "startup_us": settled * 1e6,
     }
 
 
@@ -64,20 +83,19 @@ def main(argv):
         return 2
     try:
         result = measure(os.path.join(folder, "modulator.dat"))
+    except StartupError as error:
+        # the record length is a lower bound, so the start-up row still fails
+        print(f"modulator: {error}; start-up printed as the record length", file=sys.stderr)
+        print(f"startup_us = {error.record * 1e6:.4g}")
+        return 1
     except (WaveError, ValueError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1
     for name in ("dc_value", "dc_ideal", "dc_error_pct", "ones_fraction"):
         print(f"{name} = {result[name]:.6g}")
-    startup = result["startup_us"]
-    if startup is None:
-        # a lower bound, so the row still fails
-        startup = result["record_us"]
-        print(f"modulator: the common modes were not within {CM_TOLERANCE * 1e3:.0f} mV of vcm "
-              f"at the end of the record; start-up printed as the record length")
-    print(f"startup_us = {startup:.4g}")
+    print(f"power_mw = {result['power_mw']:.4f}")
+    print(f"startup_us = {result['startup_us']:.4g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.modulator import VECTORS, main, measure
+from measure.modulator import VECTORS, StartupError, main, measure
 from measure.waves import WaveError
 from tests.idealloop import bitstream
 
@@ -9,7 +9,7 @@ PERIOD = 1 / 4.096e6
 SUPPLY = 1.8
 
 
-def write_record(path, cycles=300, invert=False, settle_cycle=20, x=0.5):
+def write_record(path, cycles=300, invert=False, settle_cycle=20, x=0.5, current=0.4e-3):
     """A record of the ideal loop on a 40-point-a-cycle grid, clock high in the first half."""
     bits = bitstream(x, cycles)
     if invert:
@@ -26,6 +26,7 @@ def write_record(path, cycles=300, invert=False, settle_cycle=20, x=0.5):
         "clk": clk, "dout": dout, "cm1": 0.8 + drift, "cm2": 0.8 - drift,
         "vin": np.full(time.size, 0.3 * x / 0.5), "vref": np.full(time.size, 0.6),
         "vcm": np.full(time.size, 0.8), "vsupply": np.full(time.size, SUPPLY),
+        "qsupply": current * time,
     }
     table = np.column_stack([c for name in VECTORS for c in (time, columns[name])])
     np.savetxt(path, table)
@@ -58,6 +59,30 @@ def test_startup_known_answer(tmp_path):
     result = measure(tmp_path / "modulator.dat")
     # the rising edge into cycle 20 still sees half the step on this grid, so the falling edge counts
     assert result["startup_us"] == pytest.approx(20.5 * PERIOD * 1e6, rel=0.01)
+
+
+def test_power_known_answer(tmp_path):
+    write_record(tmp_path / "modulator.dat", current=0.4e-3)
+    assert measure(tmp_path / "modulator.dat")["power_mw"] == pytest.approx(0.72, rel=1e-3)
+    write_record(tmp_path / "modulator.dat", current=0.2e-3)
+    assert measure(tmp_path / "modulator.dat")["power_mw"] == pytest.approx(0.36, rel=1e-3)
+
+
+def test_counting_starts_after_startup(tmp_path):
+    # 300 cycles hold 256 after a start-up at cycle 20, but not after one at cycle 60
+    write_record(tmp_path / "modulator.dat", settle_cycle=20)
+    measure(tmp_path / "modulator.dat")
+    write_record(tmp_path / "modulator.dat", settle_cycle=60)
+    with pytest.raises(WaveError):
+        measure(tmp_path / "modulator.dat")
+
+
+def test_no_startup_fails_with_record_length(tmp_path, capsys):
+    write_record(tmp_path / "modulator.dat", settle_cycle=400)
+    with pytest.raises(StartupError):
+        measure(tmp_path / "modulator.dat")
+    assert main(["modulator", str(tmp_path)]) == 1
+    assert "startup_us = " in capsys.readouterr().out
 
 
 def test_short_record_fails(tmp_path):

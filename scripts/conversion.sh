@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+# Typical-corner conversion of a half-scale DC input on the transistors: runs the
+# modulator bench, shows its progress and prints the decimated value, its error,
+# the power and the start-up time.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+out=build/conversion
+run="$out/spec/modulator/tt"
+python=${PYTHON:-python3}
+start=$(date +%s)
+
+echo "conversion: whole modulator on transistors at tt (1.8 V, 27 C), 74 us simulated;"
+echo "conversion: this takes about 10 minutes on one core"
+signoff sim signoff/cavsd2.toml modulator --corner tt --out "$out" >"$out.log" 2>&1 &
+sim=$!
+
+# PROGRESS
+shown=0
+while kill -0 "$sim" 2>/dev/null; do
+  sleep 10
+  if [ -f "$run/run.log" ]; then
+    lines=$(grep -c '^progress:' "$run/run.log" || true)
+    if [ "$lines" -gt "$shown" ]; then
+      grep '^progress:' "$run/run.log" | sed -n "$((shown + 1)),${lines}p" |
+        while read -r _ done _ total _; do
+          printf 'conversion: %5.1f of %.1f us simulated, %d s elapsed\n' \
+            "$(echo "$done" | awk '{print $1 * 1e6}')" "$(echo "$total" | awk '{print $1 * 1e6}')" \
+            "$(( $(date +%s) - start ))"
+        done
+      shown=$lines
+    fi
+  fi
+done
+wait "$sim"
+
+# FIGURES
+# signoff sim also reports rows that need parts not built yet, so its exit status
+# is not the conversion's; the record and its measurement are.
+if [ ! -f "$run/modulator.dat" ]; then
+  echo "conversion: FAILED, the transient left no record; signoff's output:" >&2
+  cat "$out.log" >&2
+  exit 1
+fi
+if ! figures=$("$python" -m measure.modulator "$run"); then
+  echo "conversion: FAILED, the record could not be measured (see above)" >&2
+  exit 1
+fi
+value() { echo "$figures" | awk -v name="$1" '$1 == name {print $3}'; }
+echo
+echo "decimated value      $(value dc_value) of full scale (ideal $(value dc_ideal))"
+echo "error                $(value dc_error_pct) % of full scale"
+echo "power                $(value power_mw) mW"
+echo "start-up             $(value startup_us) us"
+echo
+echo "conversion: done in $(( $(date +%s) - start )) s; run folder $run"

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from measure.trim import (CODES, PRESET, check_points, figures, main, read_points, report,
+                          standard_cells, transfer)
+from measure.waves import WaveError
+
+CODE = np.arange(CODES)
+
+
+def linear(step, constant=0.0):
+    return constant + step * (CODE - 32)
+
+
+def write_points(path, offsets, out1=None, outcm=None, rows=CODES):
+    out1 = np.full(CODES, PRESET) if out1 is None else out1
+    outcm = np.full(CODES, 0.8) if outcm is None else outcm
+    columns = [CODE, offsets, out1, outcm]
+    table = np.column_stack([c for column in columns for c in (CODE, column)])
+    np.savetxt(path, table[:rows])
+
+
+def test_known_transfer():
+    table = transfer(0.001, linear(0.7e-3, constant=0.004))
+    values = figures(table)
+    assert table[32] == pytest.approx(0.001)
+    assert values["offset_mv"] == pytest.approx(1.0)
+    assert values["step_mean_mv"] == pytest.approx(0.7)
+    assert values["range_low_mv"] == pytest.approx(-32 * 0.7)
+    assert values["range_high_mv"] == pytest.approx(31 * 0.7)
+    assert values["range_margin_mv"] == pytest.approx(32 * 0.7 - 1.0)
+    assert values["mid_error_steps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_falling_transfer_keeps_positive_steps():
+    values = figures(transfer(-0.002, linear(-0.8e-3)))
+    assert values["step_mean_mv"] == pytest.approx(0.8)
+    assert values["step_worst_mv"] == pytest.approx(0.8)
+    assert values["range_low_mv"] == pytest.approx(-31 * 0.8)
+    assert values["range_high_mv"] == pytest.approx(32 * 0.8)
+
+
+def test_mid_code_deficit():
+    # the MSB short by 0.6 units makes the 31-to-32 step 0.4 of a unit
+    dc = linear(0.7e-3)
+    dc[32:] -= 0.6 * 0.7e-3
+    values = figures(transfer(0.0, dc))
+    assert values["step_mid_mv"] == pytest.approx(0.28)
+    assert values["step_worst_mv"] == pytest.approx(0.28)
+    assert values["mid_error_steps"] == pytest.approx(0.28 / values["step_mean_mv"] - 1)
+    assert values["mid_error_steps"] < -0.5
+
+
+def test_worst_step_in_both_orders():
+    for first, second in [(10, 50), (50, 10)]:
+        dc = linear(0.7e-3)
+        dc[first + 1:] -= 0.9e-3       # a step of -0.2 mV
+        dc[second + 1:] -= 0.3e-3      # a step of 0.4 mV
+        values = figures(transfer(0.0, dc))
+        assert values["step_worst_mv"] == pytest.approx(-0.2)
+        assert values["worst_code"] == first
+        assert "non-monotonic" in report(values)
+
+
+def test_largest_step_in_both_orders():
+    for first, second in [(5, 40), (40, 5)]:
+        dc = linear(0.7e-3)
+        dc[first + 1:] += 0.5e-3
+        dc[second + 1:] += 0.2e-3
+        assert figures(transfer(0.0, dc))["step_max_mv"] == pytest.approx(1.2)
+
+
+def test_offset_outside_range_is_printed():
+    values = figures(transfer(0.030, linear(0.7e-3)))
+    assert values["range_margin_mv"] < 0
+    assert "lies outside the trim range" in report(values)
+    inside = figures(transfer(0.010, linear(0.7e-3)))
+    assert "outside" not in report(inside)
+
+
+def test_transfer_needs_every_code():
+    with pytest.raises(ValueError):
+        transfer(0.0, linear(0.7e-3)[:63])
+
+
+def test_points_read_back(tmp_path):
+    write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    offsets, out1, outcm = read_points(tmp_path / "trim.dat")
+    assert offsets[33] - offsets[32] == pytest.approx(0.7e-3)
+    check_points(out1, outcm)
+
+
+def test_points_missing_short_garbled(tmp_path):
+    with pytest.raises(WaveError):
+        read_points(tmp_path / "none.dat")
+    write_points(tmp_path / "trim.dat", linear(0.7e-3), rows=63)
+    with pytest.raises(WaveError):
+        read_points(tmp_path / "trim.dat")
+    write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    text = (tmp_path / "trim.dat").read_text().splitlines()
+    text[5] = text[5].replace(text[5].split()[3], "nan")
+    (tmp_path / "trim.dat").write_text("\n".join(text))
+    with pytest.raises(WaveError):
+        read_points(tmp_path / "trim.dat")
+
+
+def test_railed_point_fails():
+    out1 = np.full(CODES, PRESET)
+    out1[17] = 0.9
+    with pytest.raises(WaveError, match="code 17"):
+        check_points(out1, np.full(CODES, 0.8))
+    with pytest.raises(WaveError):
+        check_points(np.full(CODES, PRESET), np.full(CODES, 1.2))
+
+
+def test_standard_cells():
+    library = ".subckt a A Y\nX0 Y A 0 0 n\n.ends\n.subckt b A Y\n.ends\n"
+    assert standard_cells(library, ["a"]) == ".subckt a A Y\nX0 Y A 0 0 n\n.ends\n"
+    with pytest.raises(WaveError):
+        standard_cells(library, ["a", "c"])
+
+
+def test_no_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["trim"]) == 2

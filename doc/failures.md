@@ -54,3 +54,75 @@ high, and a rerun of the same 5 us window with a 0.2 ns maximum step had no such
 flip. ngspice had been allowed 5 ns steps. The modulator and offset decks now
 take 0.5 ns at most, and the modulator at ss_cold then read 0.500 (error below
 0.001% FS).
+
+## Trim DAC: the mid-code step was a third of the others
+
+The unit current sources sat in triode (0.14 to 0.23 V of vds at ss_cold)
+under standard-threshold cascodes, so each bit's current depended on its own
+cascode, and the MSB carried about 2% less current a unit than the lower bits.
+The 31-to-32 step fell to 0.26 mV against 0.67 mV. The cascodes and steering
+devices are now lvt and scaled with the bit, which gives 0.50 V of unit vds and
+a mid-code step within 1.3% of the mean step.
+
+## Offset deck: the first time step failed
+
+The 1e12 H DC holds that preset cmc and the summing nodes stalled the first
+transient step ("timestep too small" at vrefp), and 4 of 40 samples still
+failed at 1e9 H. The holds are 1e6 H, which moves the output by less than
+0.1 uV over the 3 us record.
+
+## Trim bench: DC operating points fail at ss_cold
+
+64 separate operating points took 1 to 10 minutes a sample, so one dc sweep
+driven by a code source replaced them. The operating point at the start of
+that sweep still fails in 24 of 40 ss_cold samples and leaves int1's output
+common mode at the rail, and the code-32 drift offsets read up to 36 mV. The
+bench is kept out of CI until this is found.
+
+## Loop bench: the noise bandwidth included feedthrough
+
+The measured loop gain levels out at 0.02 to 0.05 above about 1 GHz, which is
+feedthrough, not loop gain, and its integral added 5 to 25 MHz of noise
+bandwidth. The integral now stops at the lowest loop gain above the crossing,
+and the script fails unless the closed loop is 20 dB down there.
+
+## OTA1 candidates for swing and noise
+
+Widening the triode devices that set the cascode bias raised the ss_hot swing
+to 0.41 V but cut A0 to 64.6 dB, because the sinks then sit 0.05 V into
+saturation. Longer cascodes restored A0 to 67.5 dB and dropped pm_ota1 to 55
+to 57 degrees, which a 0.8 pF output load a side brought back to 67. A
+pfet_01v8_lvt of w = 1120 has no model bin ("could not find a valid
+modelname"), so wide devices must be split into repeated instances. None of
+these candidates is in the design yet.
+
+## Bootstrapped switch: edge kicks over the supply
+
+At ff_cold the release NAND's inner node floated to -0.14 V while its output
+was at vdd, the bottom plate dipped to -0.13 V when the gate node was pulled
+down through the still-on top device, and the long-channel delay inverter's
+gate-drain capacitance kicked ckd 87 mV under ground. Swapping the NAND
+inputs, a short delay pull-down, stronger release pull-ups, a wider
+bottom-plate switch and larger delay capacitors took the worst pair from
+2.121 to 2.021 V; the remaining 20 to 40 mV are edge kicks throughout the
+gating logic.
+
+## Sampler bench driven by the clock generator
+
+Driving the sampler's phases from the clock generator took 575,000 time
+points and 200 MB records for one run. The bench drives its phases from
+sources with 0.6 ns edges instead, which give the clock generator's 0.49 ns
+10-90% edge at ff_cold.
+
+## Layout: generated devices and the array
+
+- magic::gencell refuses a second device with the same parameters, because it
+  regenerates the same hashed cell, so each call gets its own tag.
+- MIM spacing to unrelated metal3 is 1.34 um (capm.11, 979 errors), so the
+  array's column gaps are 3.6 um.
+- Folding-sink fingers of 40 um left diffusion more than 15 um from the tap
+  ring (LU.2), so the sinks have 12 fingers a side.
+- Metal3 pads under the metal4 and metal5 stacks were under the 0.24 um2
+  minimum area (m3.6) and are 0.5 x 0.5 um.
+- Finger widths off the 5 nm grid gave a gate via that did not connect, which
+  LVS showed as a split gate net, so finger widths are rounded to 10 nm.
