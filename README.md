@@ -32,7 +32,30 @@ drawn core's configuration read SIGNOFF PASS (settle 0.0182 mV at ss_hot on the
 extracted netlist). The modulator's configuration read 23 of 36 spec items met,
 every miss on `signoff/pending`, and caught swboot_ignores_cal (now on the
 isolation bench) but not ota1_long_cascode, which is listed as a miss on
-`signoff/pending`. The figures of that run that differ from the table below:
+`signoff/pending`. A third run, on a clean clone of commit f320da3 in /tmp with an empty HOME
+(no shared folder beside it, so lock read N/A), exited 0 in 1702 s: SIGNOFF
+OPEN for the modulator, with every miss on `signoff/pending`, and SIGNOFF PASS
+for the drawn core. Its runs, from their run folders, with seven runs at a
+time on 8 cores:
+
+| Bench | Runs | Seconds a run | CPU minutes |
+|---|---|---|---|
+| modulator | 4 | 853 to 1249 (ff_cold) | 64.5 |
+| offset | 80 (40 samples at tt and ss_cold) | 11 to 15 | 17.7 |
+| settle | 4 | 59 to 150 | 5.5 |
+| sampler | 4 | 73 to 79 | 5.1 |
+| comp | 4 | 52 to 58 | 3.7 |
+| loop1 | 4 | 29 to 46 | 2.5 |
+| clkgen | 4 | 15 to 16 | 1.0 |
+| isolation | 1 | 23 | 0.4 |
+| loop2, switch_ron | 5 | 5 or less | 0.1 |
+| planted faults, modulator configuration | | 161 s in all | |
+| drawn core: drc, lvs, pex, settle at three corners, layout fault | | 298 s of DRC, 290 s of settle | |
+
+The ff_cold modulator run is over the 15-minute limit for one run when seven
+runs share the machine; it stands on `signoff/pending` as modulator_time.
+
+The figures of the second sign-off run that differ from the table below:
 
 | Row | Limit | Worst | Where | Tag |
 |---|---|---|---|---|
