@@ -188,6 +188,14 @@ Esp1 spop1 0 vol='v(vcmi) - (v(outp1) - v(outn1))/2'
 Esn1 snop1 0 vol='v(vcmi) + (v(outp1) - v(outn1))/2'
 Lsp1 spop1 sump1 1e12
 Lsn1 snop1 sumn1 1e12
+* STARTING POINT
+* Newton's first guess at the operating point, near the levels the loop settles to,
+* because gmin stepping alone fails on the CMFB hold and servo loops.
+.nodeset v(outp2)=0.8 v(outn2)=0.8 v(outp1)=0.8 v(outn1)=0.8
+.nodeset v(sump2)=0.45 v(sumn2)=0.45 v(sump1)=0.45 v(sumn1)=0.45
+.nodeset v(cmcg2)=0.65 v(cmcfb2)=0.65 v(cmcg1)=0.65 v(cmcfb1)=0.65
+.nodeset v(foldp2)=0.21 v(foldn2)=0.21 v(foldp1)=0.21 v(foldn1)=0.21
+
 .control
 set wr_singlescale
 set wr_vecnames
