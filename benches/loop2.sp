@@ -1,10 +1,13 @@
 loop2: OTA2 and CMFB2 loop gain in the p2 and p1 integrator configurations
+.include $ROOT/levels/cavsd2_switch.spice
 
 * Loop gain by Tian's method: a series voltage source and a shunt current source
 * at each break, driven in two ac runs. The differential break is between each
 * summing node and its OTA gate, the common-mode break between CMFB2's cmc and
 * the folding sink gates. Suffix 2 marks the p2 configuration, suffix 1 the p1 one,
-* each with its own bias cell.
+* each with its own bias cell. The feedback network is int2's own: Cs2 and Ci2 as
+* MIM capacitors with their switches, gates held at the phase's levels, and the
+* comparator as the output load.
 *
 * The CMFB capacitors leave cmc with no DC path in a static phase. A 1e12 H inductor
 * holds it at the switched-capacitor steady state, v(cmc) = outcm - vcm + vbn, and a
@@ -18,6 +21,10 @@ Vvcm vcmsrc 0 0.8
 Rvcm vcmsrc vcm 100
 Vvcmi vcmisrc 0 0.45
 Rvcmi vcmisrc vcmi 100
+Vrefp refpsrc 0 1.10
+Rrefp refpsrc vrefp 100
+Vrefn refnsrc 0 0.50
+Rrefn refnsrc vrefn 100
 Vhi hisrc 0 {vdd}
 Vlo losrc 0 0
 Rhi hisrc hi 100
@@ -31,19 +38,36 @@ Xbias2 ibias2 vbp2 vbpc2 vbnc2 vbn2 vddb2 0 cavsd2_bias
 Xamp2 gp2 gn2 outp2 outn2 cmcg2 vbp2 vbpc2 vbnc2 vdda2 0 cavsd2_ota2
 Xcmfb2 outp2 outn2 cmcfb2 vcm vbn2 lo hi hi lo vdd 0 cavsd2_cmfb2 $ p2 high: refresh caps on vcm and vbn
 
-* Cs2 through its two p2 switches (400 ohm each) to the reference, Ci2 across
-Cs2p sump2 csp2 0.5p
-Rs2p csp2 vcmi 800
-Cs2n sumn2 csn2 0.5p
-Rs2n csn2 vcmi 800
-Ci2p sump2 outn2 1p
-Ci2n sumn2 outp2 1p
-Cpar2p sump2 0 15f $ switch junctions and plate parasitics
-Cpar2n sumn2 0 15f
-Cw2p outp2 0 100f $ wiring
-Cw2n outn2 0 100f
-Ccmp2p outp2 0 20f $ comparator input
-Ccmp2n outn2 0 20f
+* Cs2 left plates on the references, int2's input gates open
+xdacpp2 vrefp ap2 hi lo vdd 0 cavsd2_tgate2
+xdacpn2 vrefn ap2 lo hi vdd 0 cavsd2_tgate2
+xdacnp2 vrefn an2 hi lo vdd 0 cavsd2_tgate2
+xdacnn2 vrefp an2 lo hi vdd 0 cavsd2_tgate2
+xin2p2 vcm ap2 lo hi vdd 0 cavsd2_tgate2
+xin2n2 vcm an2 lo hi vdd 0 cavsd2_tgate2
+xcs2p2 bp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs2n2 bn2 an2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* Cs2 right plates on the summing nodes, Ci2 across
+xholdp2 bp2 vcmi lo 0 cavsd2_nswitch2
+xholdn2 bn2 vcmi lo 0 cavsd2_nswitch2
+xsump2 bp2 sump2 hi 0 cavsd2_nswitch2
+xsumn2 bn2 sumn2 hi 0 cavsd2_nswitch2
+xci2p2 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci2n2 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* comparator in reset while p1 is low
+xcomp2 outp2 outn2 lo setp2 resetn2 vdd 0 cavsd2_comp
+
+* wire loads of cavsd2_int2
+Cwap2 ap2 0 20f
+Cwan2 an2 0 20f
+Cwbp2 bp2 0 10f
+Cwbn2 bn2 0 10f
+Cwsp2 sump2 0 15f
+Cwsn2 sumn2 0 15f
+Cwop2 outp2 0 60f
+Cwon2 outn2 0 60f
 
 Vdp2 gp2 sump2 dc 0 ac 0
 Vdn2 gn2 sumn2 dc 0 ac 0
@@ -65,15 +89,34 @@ Xbias1 ibias1 vbp1 vbpc1 vbnc1 vbn1 vdd 0 cavsd2_bias
 Xamp1 gp1 gn1 outp1 outn1 cmcg1 vbp1 vbpc1 vbnc1 vdd 0 cavsd2_ota2
 Xcmfb1 outp1 outn1 cmcfb1 vcm vbn1 hi lo lo hi vdd 0 cavsd2_cmfb2 $ p1 high: refresh caps shared
 
-* Cs2 is switched away, the open p2a switch leaves its junction on the summing node
-Ci1p sump1 outn1 1p
-Ci1n sumn1 outp1 1p
-Cpar1p sump1 0 8f
-Cpar1n sumn1 0 8f
-Cw1p outp1 0 100f $ wiring
-Cw1n outn1 0 100f
-Ccmp1p outp1 0 20f $ comparator input
-Ccmp1n outn1 0 20f
+* Cs2 samples int1 at vcm with its right plates on vcmi, its p2a switch open
+xdacpp1 vrefp ap1 lo hi vdd 0 cavsd2_tgate2
+xdacpn1 vrefn ap1 lo hi vdd 0 cavsd2_tgate2
+xdacnp1 vrefn an1 lo hi vdd 0 cavsd2_tgate2
+xdacnn1 vrefp an1 lo hi vdd 0 cavsd2_tgate2
+xin2p1 vcm ap1 hi lo vdd 0 cavsd2_tgate2
+xin2n1 vcm an1 hi lo vdd 0 cavsd2_tgate2
+xcs2p1 bp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs2n1 bn1 an1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xholdp1 bp1 vcmi hi 0 cavsd2_nswitch2
+xholdn1 bn1 vcmi hi 0 cavsd2_nswitch2
+xsump1 bp1 sump1 lo 0 cavsd2_nswitch2
+xsumn1 bn1 sumn1 lo 0 cavsd2_nswitch2
+xci2p1 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci2n1 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* comparator deciding while p1 is high
+xcomp1 outp1 outn1 hi setp1 resetn1 vdd 0 cavsd2_comp
+
+* wire loads of cavsd2_int2
+Cwap1 ap1 0 20f
+Cwan1 an1 0 20f
+Cwbp1 bp1 0 10f
+Cwbn1 bn1 0 10f
+Cwsp1 sump1 0 15f
+Cwsn1 sumn1 0 15f
+Cwop1 outp1 0 60f
+Cwon1 outn1 0 60f
 
 Vdp1 gp1 sump1 dc 0 ac 0
 Vdn1 gn1 sumn1 dc 0 ac 0
@@ -88,6 +131,12 @@ Esp1 spop1 0 vol='v(vcmi) - (v(outp1) - v(outn1))/2'
 Esn1 snop1 0 vol='v(vcmi) + (v(outp1) - v(outn1))/2'
 Lsp1 spop1 sump1 1e12
 Lsn1 snop1 sumn1 1e12
+
+* STARTING POINT
+* Newton's first guess at the operating point, near the levels the loop settles to,
+* because gmin stepping alone can fail on the CMFB hold and servo loops.
+.nodeset v(outp2)=0.8 v(outn2)=0.8 v(outp1)=0.8 v(outn1)=0.8
+.nodeset v(sump2)=0.45 v(sumn2)=0.45 v(sump1)=0.45 v(sumn1)=0.45
 
 .control
 set wr_singlescale

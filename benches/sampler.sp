@@ -1,7 +1,9 @@
-cavsd2 int1 sampling path, -1 dBFS tone, sampled SFDR
+cavsd2 int1 sampling path on the core, -1 dBFS tone, sampled SFDR
 
 .include $ROOT/levels/cavsd2_switch.spice
-.include $ROOT/cells/cavsd2_swboot.spice
+.include $ROOT/levels/cavsd2_int1.spice
+.include $ROOT/cells/cavsd2_bias.spice
+.include $ROOT/cells/cavsd2_trimdac.spice
 
 .param period = 244.140625n
 .param nsamples = 257      $ prime, so every sample lands on its own phase
@@ -11,10 +13,18 @@ cavsd2 int1 sampling path, -1 dBFS tone, sampled SFDR
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+vrefpsrc vrefpsrc 0 1.10
+rrefp vrefpsrc vrefp 50
+vrefnsrc vrefnsrc 0 0.50
+rrefn vrefnsrc vrefn 50
+vcmsrc vcmsrc 0 0.80
+rcm vcmsrc vcm 50
 vcmisrc vcmisrc 0 0.45
 rcmi vcmisrc vcmi 50
 vensrc ensrc 0 {vdd}
 ren ensrc en 100
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
 
 * CLOCKS
 * Edges of 0.6 ns, which give the 0.49 ns 10-90% edge of the clock generator's
@@ -34,25 +44,35 @@ rinp inpsrc vinp 50
 vinn innsrc 0 sin(0.8 {-amp} {fin} 0 0 0)
 rinn innsrc vinn 50
 
-* SAMPLING PATH
-xswp vinp leftp p1 p1b en vdd 0 cavsd2_swboot
-xswn vinn leftn p1 p1b en vdd 0 cavsd2_swboot
-xcsp leftp rightp sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
-xcsn leftn rightn sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
-xrsp rightp vcmi p1a 0 cavsd2_nswitch1
-xrsn rightn vcmi p1a 0 cavsd2_nswitch1
+* P2, DAC AND CAL HELD OFF
+vlo lo 0 0
+vhi hi 0 {vdd}
 
-* estimated wiring and Cs1 plate parasitics
-cwlp leftp 0 20f
-cwln leftn 0 20f
-cwrp rightp 0 20f
-cwrn rightn 0 20f
+* INT1, TRIM AT 32
+xbias ibias vbp vbpc vbnc vbn vdd 0 cavsd2_bias
+xint1 vinp vinn out1p out1n vrefp vrefn vcm vcmi
++ p1 p1b p1a hi lo hi lo hi lo hi lo hi lo hi en
++ lo lo lo lo lo hi vbp vbpc vbnc vbn vdd 0 cavsd2_int1
 
-* Spurs sit 100 dB under the tone, so the default tolerances would set the floor.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
-.save v(leftp) v(leftn) v(rightp) v(rightn) i(vdd) v(vinp) v(vinn) v(p1) v(p1b) v(en) v(vdd)
-.save v(xswp.enb) v(xswp.ck) v(xswp.cks) v(xswp.ckb) v(xswp.ckd) v(xswp.rel) v(xswp.rels)
-.save v(xswp.top) v(xswp.bot) v(xswp.gate) v(xswp.ctl) v(xswp.mid)
+* OTA1 PRESET
+* With p2 low the summing nodes have no DC path. Bench switches hold them and cmc
+* at a settled operating point and open 1 ns into the record.
+vrelease release 0 pwl(0 1 1n 1 2n 0)
+ecmc cmc_s 0 vol='v(out1p)/2 + v(out1n)/2 - v(vcm) + v(vbn)'
+scmc cmc_s xint1.xcore.cmc release 0 hold
+ssump vcmi xint1.xcore.sump release 0 hold
+ssumn vcmi xint1.xcore.sumn release 0 hold
+.model hold sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* Spurs sit 95 dB under the tone, so the default tolerances would set the floor.
+* At tt reltol 1e-5 reads within 0.2 dB of 1e-6 in 0.63 of the time.
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14
+.save v(xint1.xcore.ap) v(xint1.xcore.an) v(xint1.xcore.bp) v(xint1.xcore.bn)
+.save v(vinp) v(vinn) v(p1) v(p1b) v(en) v(vdd)
+.save v(xint1.xcore.xbootp_enb) v(xint1.xcore.xbootp_ck) v(xint1.xcore.xbootp_cks)
+.save v(xint1.xcore.xbootp_ckb) v(xint1.xcore.xbootp_ckd) v(xint1.xcore.xbootp_rel)
+.save v(xint1.xcore.xbootp_rels) v(xint1.xcore.xbootp_top) v(xint1.xcore.xbootp_bot)
+.save v(xint1.xcore.xbootp_gate) v(xint1.xcore.xbootp_ctl) v(xint1.xcore.xbootp_mid)
 
 .control
 * One sample a cycle at 180 ns, in the hold after p1 has opened, after 8
@@ -64,24 +84,21 @@ set wr_singlescale
 set wr_vecnames
 
 * DEVICE STRESS RECORD
-* Every node of the p-side switch under the names of its subcircuit, on the
+* Every node of the p-side switch under the names of its subcircuit, from the
+* labelled nets of the extracted core (xbootp_top for xbootp.top), on the
 * simulator's own time points, so that sub-nanosecond edge peaks are kept. Over
 * the record's one tone period it sees the whole input range, as the n side does.
 let vin = v(vinp)
-let vout = v(leftp)
+let vout = v(xint1.xcore.ap)
 let clk = v(p1)
 let clkb = v(p1b)
 let vss = 0 * v(vdd)
 foreach node enb ck cks ckb ckd rel rels top bot gate ctl mid
-  let $node = v(xswp.$node)
+  let $node = v(xint1.xcore.xbootp_$node)
 end
 wrdata swboot_p.dat vin vout clk clkb en vdd vss enb ck cks ckb ckd rel rels top bot gate ctl mid
 
-let vheld = v(leftp) - v(rightp) - v(leftn) + v(rightn)
-let idd = -i(vdd)
-meas tran idd_avg avg idd
-let swboot_ua = idd_avg * 1e6 / 2
-echo "swboot_ua = $&swboot_ua"
+let vheld = v(xint1.xcore.ap) - v(xint1.xcore.bp) - v(xint1.xcore.an) + v(xint1.xcore.bn)
 linearize vheld
 wrdata sampler_samples.txt vheld
 .endc
