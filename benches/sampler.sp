@@ -73,6 +73,8 @@ ssumn vcmi xint1.xcore.sumn release 0 hold
 .save v(xint1.xcore.xbootp_ckb) v(xint1.xcore.xbootp_ckd) v(xint1.xcore.xbootp_rel)
 .save v(xint1.xcore.xbootp_rels) v(xint1.xcore.xbootp_top) v(xint1.xcore.xbootp_bot)
 .save v(xint1.xcore.xbootp_gate) v(xint1.xcore.xbootp_ctl) v(xint1.xcore.xbootp_mid)
+.save v(xint1.xcore.xbootp_vddlow) v(xint1.xcore.xbootp_vsshigh) v(xint1.xcore.xbootp_clkinv)
+.save v(xint1.xcore.xbootp_starve)
 
 .control
 * One sample a cycle at 180 ns, in the hold after p1 has opened, after 8
@@ -93,10 +95,10 @@ let vout = v(xint1.xcore.ap)
 let clk = v(p1)
 let clkb = v(p1b)
 let vss = 0 * v(vdd)
-foreach node enb ck cks ckb ckd rel rels top bot gate ctl mid
+foreach node enb ck cks ckb ckd rel rels top bot gate ctl mid vddlow vsshigh clkinv starve
   let $node = v(xint1.xcore.xbootp_$node)
 end
-wrdata swboot_p.dat vin vout clk clkb en vdd vss enb ck cks ckb ckd rel rels top bot gate ctl mid
+wrdata swboot_p.dat vin vout clk clkb en vdd vss enb ck cks ckb ckd rel rels top bot gate ctl mid vddlow vsshigh clkinv starve
 
 let vheld = v(xint1.xcore.ap) - v(xint1.xcore.bp) - v(xint1.xcore.an) + v(xint1.xcore.bn)
 linearize vheld

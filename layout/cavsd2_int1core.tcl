@@ -26,32 +26,40 @@ set boot_cap {12.5 12.5}
 # Bootstrapped switch, one row of nf = 1 devices:
 # name model w l  drain gate source body  exits of drain gate source body
 set swboot {
-    menbn n  0.5  0.15 enb  en   vss  vss  s n n n
-    menbp p  1    0.15 enb  en   vdd  vdd  s n n n
-    mckn1 n  0.5  0.15 ck   clkb vss  vss  s n n n
-    mckn2 n  0.5  0.15 ck   enb  vss  vss  s s n n
-    mckp1 p  2    0.15 cks  clkb vdd  vdd  s n n n
-    mckp2 p  2    0.15 ck   enb  cks  vdd  s s s n
-    mckbn n  1    0.15 ckb  ck   vss  vss  s s n n
-    mckbp p  2    0.15 ckb  ck   vdd  vdd  s s n n
-    mdlyn n  0.42 1    ckd  ckb  vss  vss  s s n n
-    mdlyp p  1    1    ckd  ckb  vdd  vdd  s s n n
-    mdlycn n 2    2    vss  ckd  vss  vss  n s n n
-    mdlycp p 2    2    vdd  ckd  vdd  vdd  n s n n
-    mrln1 n  1    0.15 rel  ck   rels vss  s s s n
-    mrln2 n  1    0.15 rels ckd  vss  vss  s s n n
-    mrlp1 p  1    0.15 rel  ck   vdd  vdd  s s n n
-    mrlp2 p  1    0.15 rel  ckd  vdd  vdd  s s n n
-    mchg p   2    0.15 vdd  gate top  top  n s s s
-    mbot n   2    0.15 bot  rel  vss  vss  s s n n
-    mtop p   4    0.15 top  ctl  gate top  s s s s
-    mctlp p  1    0.15 top  gate ctl  top  s s s s
-    mctln n  1    0.15 ctl  ck   bot  vss  s s s n
-    mctlg n  1    0.15 ctl  gate bot  vss  s s s n
-    min n    2    0.15 vin  gate bot  vss  n s s n
-    mcas n   2    0.15 gate vdd  mid  vss  s n s n
-    moff n   2    0.15 mid  ckb  vss  vss  s s n n
-    msw n    10   0.15 vin  gate vout vss  n s n n
+    mhead   p 1    1.5  vddlow vss     vdd     vdd  s n n n
+    mbleed  n 0.42 16   vddlow vddlow  vsshigh vss  s s s n
+    mfoot   n 0.42 4    vsshigh vddlow vss     vss  s s n n
+    mdecap  n 8    8    vss    vddlow  vss     vss  n s n n
+    mdecaph p 4    4    vdd    vsshigh vdd     vdd  n s n n
+    menbn   n 0.5  0.15 enb    en      vsshigh vss  s n s n
+    menbp   p 1    0.15 enb    en      vddlow  vdd  s n s n
+    mclkn   n 1    0.15 clkinv clk     vsshigh vss  s n s n
+    mclkp   p 1    0.15 clkinv clk     vddlow  vdd  s n s n
+    mckn1   n 1    0.15 ck     clkinv  vss     vss  s s n n
+    mckn2   n 1    0.15 ck     enb     vss     vss  s s n n
+    mckp1   p 2    0.15 cks    enb     vddlow  vdd  s s s n
+    mckp2   p 2    0.15 ck     clkinv  cks     vdd  s s s n
+    mdlyp   p 1    0.15 starve clkinv  vddlow  vdd  s s s n
+    mdlyr   p 1    0.5  ckd    vss     starve  vdd  s n s n
+    mdlyn   n 0.42 0.15 ckd    clkinv  vss     vss  s s n n
+    mdlycn  n 2    2    vss    ckd     vss     vss  n s n n
+    mdlycp  p 2    2    vddlow ckd     vddlow  vdd  s s s n
+    mrln1   n 1    0.15 rel    ckd     rels    vss  s s s n
+    mrln2   n 1    0.15 rels   ck      vss     vss  s s n n
+    mrlp1   p 0.42 0.15 rel    ck      vddlow  vdd  s s s n
+    mrlp2   p 2    0.15 rel    ckd     vddlow  vdd  s s s n
+    mckbn   n 1    0.15 ckb    ck      vss     vss  s s n n
+    mckbp   p 2    0.15 ckb    ck      vddlow  vdd  s s s n
+    mchg    p 2    0.15 vddlow gate    top     top  s s s s
+    mbot    n 6    0.15 bot    rel     vss     vss  s s n n
+    mtop    p 4    0.15 top    ctl     gate    top  s s s s
+    mctlp   p 1    0.15 top    gate    ctl     top  s s s s
+    mctln   n 1    0.15 ctl    ck      bot     vss  s s s n
+    mctlg   n 1    0.15 ctl    gate    bot     vss  s s s n
+    min     n 2    0.15 vin    gate    bot     vss  n s s n
+    mcas    n 4    0.15 gate   vddlow  mid     vss  s s s n
+    moff    n 1    0.15 mid    ckb     vss     vss  s s n n
+    msw     n 10   0.15 vin    gate    vout    vss  n s n n
 }
 
 # RULES AND PITCHES
@@ -341,7 +349,9 @@ proc strap_mos {spec above below} {
     set top [expr {$cy + $w / 2.0 - $inset}]
     set step [expr {$levels > 1 ? ($w - 2 * $inset) / ($levels - 1) : 0}]
     set flat [expr {$levels > 1 && $step < 0.46}]
-    if {$flat && ($nf > 1 || $levels > 2 || [dict get $exits [lindex $bars 0]] eq [dict get $exits [lindex $bars 1]])} {
+    # a single finger may take both bars out on one side, since its two
+    # stripes are a gate length apart
+    if {$flat && ($nf > 1 || $levels > 2)} {
         error "$name: $levels source and drain levels do not fit in w = $w"
     }
     set k 0
@@ -454,9 +464,11 @@ lappend rows [list C1 C0 [list \
 ]]
 
 set channels {
-    C5 {bootp_enb bootn_enb bootp_cks bootn_cks bootp_ck bootn_ck bootp_ckb bootn_ckb
-        bootp_ckd bootn_ckd bootp_rels bootn_rels bootp_rel bootn_rel bootp_top bootn_top
-        bootp_ctl bootn_ctl bootp_bot bootn_bot bootp_mid bootn_mid bootp_gate bootn_gate}
+    C5 {bootp_vddlow bootn_vddlow bootp_vsshigh bootn_vsshigh bootp_enb bootn_enb
+        bootp_cks bootn_cks bootp_ck bootn_ck bootp_ckb bootn_ckb bootp_ckd bootn_ckd
+        bootp_rels bootn_rels bootp_rel bootn_rel bootp_top bootn_top bootp_ctl bootn_ctl
+        bootp_bot bootn_bot bootp_mid bootn_mid bootp_gate bootn_gate
+        bootp_clkinv bootn_clkinv bootp_starve bootn_starve}
     C4b {vss vdd en p1 p1b vinp vinn ap an}
     C4a {p1 p1b p2 p2b ap an cp cpb rp rpb rn rnb cmfb_ap cmfb_bp cmfb_an cmfb_bn}
     C3 {topp topn vbpc vdd outp outn cmc vcm vbn vrefp vrefn vss}
@@ -465,9 +477,11 @@ set channels {
     C0 {outp outn ap an vss sump sumn bp bn}
 }
 set shared_tracks {
-    C5 {{bootp_enb bootn_enb} {bootp_cks bootn_cks} {bootp_ck bootn_ck} {bootp_ckb bootn_ckb}
-        {bootp_ckd bootn_ckd} {bootp_rels bootn_rels} {bootp_rel bootn_rel} {bootp_top bootn_top}
-        {bootp_ctl bootn_ctl} {bootp_bot bootn_bot} {bootp_mid bootn_mid} {bootp_gate bootn_gate}}
+    C5 {{bootp_vddlow bootn_vddlow} {bootp_vsshigh bootn_vsshigh} {bootp_enb bootn_enb}
+        {bootp_cks bootn_cks} {bootp_ck bootn_ck} {bootp_ckb bootn_ckb} {bootp_ckd bootn_ckd}
+        {bootp_rels bootn_rels} {bootp_rel bootn_rel} {bootp_top bootn_top} {bootp_ctl bootn_ctl}
+        {bootp_bot bootn_bot} {bootp_mid bootn_mid} {bootp_gate bootn_gate}
+        {bootp_clkinv bootn_clkinv} {bootp_starve bootn_starve}}
 }
 set risers {vss vdd outp outn ap an cmc vbp p1 p1b}
 

@@ -104,8 +104,56 @@ down through the still-on top device, and the long-channel delay inverter's
 gate-drain capacitance kicked ckd 87 mV under ground. Swapping the NAND
 inputs, a short delay pull-down, stronger release pull-ups, a wider
 bottom-plate switch and larger delay capacitors took the worst pair from
-2.121 to 2.021 V; the remaining 20 to 40 mV are edge kicks throughout the
-gating logic.
+2.121 to 2.021 V. The rest was edge kicks throughout the gating logic: an
+inverter driven by a 0.6 ns edge overshot its rail by 8.8 mV even with 50 fF
+of load, so no sizing keeps a full-swing gate within 1.98 V at a 1.98 V
+supply. The switch now runs its logic from its own rails, vddlow 50 to 90 mV
+under vdd through a header and vsshigh about 0.1 V over vss for the input
+inverters, and the worst pair at ff_cold is the header's own gate-source
+voltage, which is vdd.
+
+## Bootstrapped switch: a second state of the local rails
+
+With the header's gate on vsshigh the two local rails formed a loop that
+could settle with vddlow near 0.3 V and vsshigh near 1 V. The operating point
+failed and the tt sampler run stayed in that state for 13 cycles (SFDR 29 dB).
+The header's gate is on vss.
+
+## Bootstrapped switch: turn-off led by the bottom plate
+
+When rel rose ahead of ckb, xmbot pulled the bottom plate down before xmoff
+had turned the gate node off, the gate fell with it by vin, and the turn-off
+charge followed vin (SFDR 80.6 dB at tt, all third harmonic). rel now rises
+through a narrow pull-up until ckd falls, so the gate node is off first.
+
+## Loop bench: the first operating point failed on a slower OTA
+
+With OTA1's cascodes ten times longer (the planted fault ota1_long_cascode)
+dynamic and true gmin stepping and source stepping all failed on loop1's
+first operating point, ngspice printed errors, and signoff counted the run as
+a crash, so the fault went uncaught. Even the design as drawn needed true
+gmin stepping. loop1 and loop2 now give Newton a .nodeset at the levels the
+loops settle to (outputs at vcm, summing nodes at vcmi, cmc near vbn). At tt
+no operating point of either bench then needs more than dynamic gmin stepping.
+
+## Sampler bench on the core: the DC holds stopped the transient
+
+The first sampler deck on the extracted core held the summing nodes and cmc
+with 1e6 H inductors, as the offset bench does. Under the sampler's
+reltol of 1e-6 and abstol of 1e-14 the inductor currents were a stiff state,
+and the transient stopped at 6.7 us with a time step of 4e-22 s. Bench
+switches that close for the operating point and open 1 ns into the record
+hold those nodes instead.
+
+## Layout: two bars of a narrow device on one side
+
+The switch's new local rails gave single-finger devices of w = 0.42 (the
+bleed and the slow release pull-up) both their source and drain on the inner
+channel, which the script refused. Allowing both bars on one side for a
+single finger passed LVS, but metal2 spacing failed (10 KLayout and 80 Magic
+errors) where a metal2 drop to a far track passed the landing pad of a
+near one a gate length away. The rails' tracks now lie nearest the row, so
+the drops that land on them pass no pad.
 
 ## Sampler bench driven by the clock generator
 
