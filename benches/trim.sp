@@ -1,9 +1,7 @@
 cavsd2 trim: drift offset at code 32, then the DC offset at every trim code, on the same instances
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
 .include $ROOT/levels/cavsd2_switch.spice
 .include $ROOT/levels/cavsd2_int1.spice
-.include $STANDARD_CELLS
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=244.140625n tclock=50n
 .param preset=0.15
@@ -86,24 +84,38 @@ cwb2p b2p 0 10f
 cwb2n b2n 0 10f
 
 * PRESET
-* The operating point is taken with 1e12 H holds, which are open in the transient:
-* cmc at the CMFB's switched-capacitor steady state, v(cmc) = outcm - vcm + vbn,
-* and the summing nodes at vcmi with int1 at +preset, so the first p2 starts
-* from a settled CMFB and int1 then swings symmetrically about zero. The CMFB
-* would otherwise take about 80 cycles to charge the 15 pF on cmc.
+* As in the offset bench, 1e6 H holds preset cmc at the CMFB's switched-capacitor
+* steady state, v(cmc) = outcm - vcm + vbn, and the summing nodes at vcmi with
+* int1 at +preset. They are open in the transient.
 ecmc cmc_s 0 vol='v(out1p)/2 + v(out1n)/2 - v(vcm) + v(vbn)'
-lcmc cmc_s xint1.xcore.cmc 1e6
+lcmc cmc_s cmc_l 1e6
+rcmcloop cmc_l xint1.xcore.cmc 1m
 esump sump_s 0 vol='v(vcmi) + (v(out1p) - v(out1n) - preset)/2'
 esumn sumn_s 0 vol='v(vcmi) - (v(out1p) - v(out1n) - preset)/2'
 lsump sump_s xint1.xcore.sump 1e6
 lsumn sumn_s xint1.xcore.sumn 1e6
 
+* DC CMC HOLD
+* Switched in for the code sweep in place of the cmc loop. Through the loop every
+* DC point failed Newton and fell back to gmin stepping, even with the code
+* unchanged, which cost 0.45 s a point.
+vcmchold cmc_h 0 0
+rcmchold cmc_h xint1.xcore.cmc 1e15
+
 .save v(clk) v(d) v(supply) v(refp_s) v(refn_s) v(out1p) v(out1n) v(code)
-.save v(xint1.xcore.sump) v(xint1.xcore.sumn)
+.save v(xint1.xcore.sump) v(xint1.xcore.sumn) v(xint1.xcore.cmc)
 
 .control
 * DRIFT AT CODE 32
 tran 1n 3.11u 0 2n
+
+* DC CONFIGURATION
+* cmc is held where the transient's operating point put it, which is the code-32
+* DC point of the loop, and the loop is opened.
+alter vcmchold dc = v(xint1.xcore.cmc)[0]
+alter rcmchold 1
+alter rcmcloop 1e15
+
 linearize v(clk) v(d) v(supply) v(refp_s) v(refn_s) v(out1p) v(out1n)
 let clk = v(clk)
 let dout = v(d)
@@ -114,7 +126,7 @@ wrdata offset.dat clk dout out1 vref vsupply
 
 * DC POINT AT EVERY CODE
 * The clock and bit sources sit low at DC, so each point is taken in p2 with the
-* bench holds closing the differential and common-mode loops.
+* summing-node holds closing the differential loop.
 dc vcode 0 63 1
 let code = v(code)
 let offset = v(xint1.xcore.sump) - v(xint1.xcore.sumn)

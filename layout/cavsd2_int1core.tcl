@@ -684,16 +684,25 @@ dict for {chan list} $shared_tracks {
 check_verticals
 
 # LABELS
-set ports {vinp vinn outp outn vrefp vrefn vcm vcmi p1 p1b p1a p2 p2b p2a rp rpb rn rnb
-    cp cpb en foldp foldn vbp vbpc vbnc vbn vdd vss ap bp an bn sump sumn}
-foreach net $ports {
+# Ports, then the inner nets that benches probe, under the names that the
+# extracted netlist gives them, so that they keep those names under a fault.
+set labels {}
+foreach net {vinp vinn outp outn vrefp vrefn vcm vcmi p1 p1b p1a p2 p2b p2a rp rpb rn rnb
+    cp cpb en foldp foldn vbp vbpc vbnc vbn vdd vss ap bp an bn sump sumn} {
+    lappend labels $net $net
+}
+lappend labels cmc cmc
+foreach net {enb ck cks ckb ckd rel rels top bot gate ctl mid vddlow vsshigh clkinv starve} {
+    lappend labels xbootp_$net bootp_$net
+}
+foreach {text net} $labels {
     set found 0
     foreach chan [dict keys $channels] {
         if {[info exists extent($chan,$net)] && !$found} {
             set x [expr {[lindex $extent($chan,$net) 0] - 0.2}]
             set y $track($chan,$net)
             box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
-            label $net c metal1
+            label $text c metal1
             set found 1
         }
     }

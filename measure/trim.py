@@ -1,4 +1,4 @@
-"""Command of the trim bench: int1's offset at code 32 and its 64-code trim transfer from one ngspice run.
+"""Post script of the trim bench: int1's offset at code 32 and its 64-code trim transfer from one ngspice run.
 
 The deck benches/trim.sp takes the drift offset at code 32 as the offset bench
 does, then a DC point at every code on the same instances. The offset at code
@@ -6,8 +6,6 @@ c is the drift offset plus the DC offset at c less the DC offset at 32.
 """
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -15,64 +13,9 @@ import numpy as np
 from measure.offset import offset
 from measure.waves import WaveError
 
-TEMPLATE = "benches/trim.sp"
-CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-STANDARD_CELLS = ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]
 CODES = 64
 MIDDLE = 32
 PRESET = 0.15       # int1 output at the DC points, set by the bench hold
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-LOG_ERRORS = re.compile(r"error|aborted|too small|singular|source stepping failed", re.IGNORECASE)
-
-
-def standard_cells(library, names):
-    """The .subckt blocks of the named cells, taken from the kit's library file."""
-    blocks, current = {}, None
-    for line in library.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in names:
-            current = [line]
-        elif current is not None:
-            current.append(line)
-            if words[:1] == [".ends"]:
-                blocks[current[0].split()[1]] = "\n".join(current)
-                current = None
-    missing = [name for name in names if name not in blocks]
-    if missing:
-        raise WaveError(f"the cell library has no {', '.join(missing)}")
-    return "\n\n".join(blocks[name] for name in names) + "\n"
-
-
-def write_deck(folder, root, header, netlist, pdk_root):
-    with open(os.path.join(root, TEMPLATE)) as handle:
-        deck = handle.read()
-    with open(os.path.join(pdk_root, CELL_LIBRARY)) as handle:
-        cells = standard_cells(handle.read(), STANDARD_CELLS)
-    with open(os.path.join(folder, "standard_cells.spice"), "w") as handle:
-        handle.write(cells)
-    for token, value in [("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist),
-                         ("$STANDARD_CELLS", os.path.join(folder, "standard_cells.spice")),
-                         ("$ROOT", root), ("$PDK_ROOT", pdk_root)]:
-        deck = deck.replace(token, value)
-    with open(os.path.join(folder, "trim.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
-
-
-def simulate(folder):
-    for name in ("offset.dat", "trim.dat"):
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            os.remove(path)
-    with open(os.path.join(folder, "trim.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    with open(os.path.join(folder, "trim.log")) as handle:
-        problems = [line.strip() for line in handle if LOG_ERRORS.search(line)]
-    if result.returncode != 0 or problems:
-        first = problems[0] if problems else f"exit status {result.returncode}"
-        raise WaveError(f"ngspice failed: {first}; see {os.path.join(folder, 'trim.log')}")
 
 
 def read_points(path):
@@ -166,16 +109,10 @@ def report(values):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not (folder and header and netlist and pdk_root):
-        print("trim: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and PDK_ROOT must be set",
-              file=sys.stderr)
+    if not folder:
+        print("trim: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
         return 2
     try:
-        write_deck(folder, os.getcwd(), header, netlist, pdk_root)
-        simulate(folder)
         values = measure(folder)
     except (WaveError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from measure.trim import (CODES, PRESET, check_points, figures, main, read_points, report,
-                          standard_cells, transfer)
+from measure.trim import CODES, PRESET, check_points, figures, main, read_points, report, transfer
 from measure.waves import WaveError
+from tests.test_offset import write_drift
 
 CODE = np.arange(CODES)
 
@@ -113,14 +113,32 @@ def test_railed_point_fails():
         check_points(np.full(CODES, PRESET), np.full(CODES, 1.2))
 
 
-def test_standard_cells():
-    library = ".subckt a A Y\nX0 Y A 0 0 n\n.ends\n.subckt b A Y\n.ends\n"
-    assert standard_cells(library, ["a"]) == ".subckt a A Y\nX0 Y A 0 0 n\n.ends\n"
-    with pytest.raises(WaveError):
-        standard_cells(library, ["a", "c"])
+def test_folder_end_to_end(tmp_path, capsys):
+    write_drift(tmp_path / "offset.dat", 0.0021)
+    write_points(tmp_path / "trim.dat", linear(0.7e-3, constant=0.0005))
+    assert main(["trim", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_mv = 2.1000" in printed
+    assert "step_mean_mv = 0.7000" in printed
+    assert "range_low_mv = -22.4000" in printed
+    assert "range_high_mv = 21.7000" in printed
+    table = np.loadtxt(tmp_path / "trim_table.txt", skiprows=1)
+    assert table[:, 0] == pytest.approx(CODE)
+    assert table[0, 1] == pytest.approx(2.1 - 32 * 0.7)
+    assert table[63, 1] == pytest.approx(2.1 + 31 * 0.7)
 
 
-def test_no_environment(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
+def test_folder_with_railed_point(tmp_path, capsys):
+    write_drift(tmp_path / "offset.dat", 0.0)
+    outcm = np.full(CODES, 0.8)
+    outcm[40] = 1.6
+    write_points(tmp_path / "trim.dat", linear(0.7e-3), outcm=outcm)
+    assert main(["trim", str(tmp_path)]) == 1
+    assert "code 40" in capsys.readouterr().err
+    assert not (tmp_path / "trim_table.txt").exists()
+
+
+def test_no_folder(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main(["trim"]) == 2
+    assert main(["trim", str(tmp_path / "none")]) == 1

@@ -71,13 +71,27 @@ transient step ("timestep too small" at vrefp), and 4 of 40 samples still
 failed at 1e9 H. The holds are 1e6 H, which moves the output by less than
 0.1 uV over the 3 us record.
 
-## Trim bench: DC operating points fail at ss_cold
+## Trim bench: slow DC points
 
-64 separate operating points took 1 to 10 minutes a sample, so one dc sweep
-driven by a code source replaced them. The operating point at the start of
-that sweep still fails in 24 of 40 ss_cold samples and leaves int1's output
-common mode at the rail, and the code-32 drift offsets read up to 36 mV. The
-bench is kept out of CI until this is found.
+The trim bench was first a command that wrote its own deck, and its record
+showed failed DC operating points in 24 of 40 ss_cold samples and code-32
+drift offsets up to 36 mV. Run as a deck from the current files, all 40
+ss_cold samples gave figures, and the drift offsets agreed with the offset
+bench's within 5 uV, sample by sample, so that record was not reproduced. Its
+step (0.623 mV) and range (-19.9 to +19.3 mV) also differ from today's 0.75 mV
+and -24.0 to +23.3 mV, which suggests that it predates the trim DAC and hold
+mends.
+
+What was left was speed, at 47 s of CPU a sample. Every DC point failed Newton
+and fell back to gmin stepping because of the cmc hold loop, even in a sweep of
+a dummy source that changes nothing. The code sweep now holds cmc at its
+code-32 operating point with the loop opened by alter, which moves the table
+by 3 uV at most. Between 5 and 50 of the 64 points a sample still fall back to
+gmin stepping. On int1 alone, with ideal phases and bias and every loop held,
+they come from the bootstrapped switches: without them a 64-code sweep
+converged at every point in 0.5 s, and so it did with vin at 0.81 V in place
+of 0.8 V, which is egidl of the kit's nfet_01v8. On the whole bench a DC input
+of 0.9 V did not help.
 
 ## Loop bench: the noise bandwidth included feedthrough
 
@@ -154,6 +168,18 @@ single finger passed LVS, but metal2 spacing failed (10 KLayout and 80 Magic
 errors) where a metal2 drop to a far track passed the landing pad of a
 near one a gate length away. The rails' tracks now lie nearest the row, so
 the drops that land on them pass no pad.
+
+## Planted fault: a schematic patch did not reach the drawn core
+
+swboot_ignores_cal patched only the switch's schematic, while every bench that
+uses int1 simulates the core extracted from the unpatched layout. LVS then
+failed, the extracted netlist kept only its labelled names, and the offset
+bench's holds on cmc landed on a new floating node, which moved the offset by
+12.9 mV. The fault read as caught for that reason alone. The patch now changes
+the layout table too and the fault rebuilds the layout, so LVS matches and the
+switch really ignores cal (+112.11 and -111.67 mV at tt). cmc and the
+switch's inner nets that the sampler records are labelled, so they keep their
+names under any fault.
 
 ## Sampler bench driven by the clock generator
 
