@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Runs each block's shortest bench at the crossings of the specification's ranges
-# that the locked corners leave out, two runs at a time, or with --mismatch the
+# that the locked corners leave out, two runs at a time (CROSSINGS_JOBS), or with --mismatch the
 # sampler at ss_cold and the comparator at tt with 8 fixed-seed samples. Usage:
 #   bash scripts/crossings.sh [BENCH ...]
 #   bash scripts/crossings.sh --mismatch
@@ -115,6 +115,6 @@ run() {
 }
 export -f run
 
-printf '%s\n' "${jobs[@]}" | xargs -P 2 -I{} bash -c 'run {}'
+printf '%s\n' "${jobs[@]}" | xargs -P "${CROSSINGS_JOBS:-2}" -I{} bash -c 'run {}'
 grep -h "^row\|^[a-z0-9_]* [a-z_]*.*: .*=" "$out"/*.log >"$out/rows.txt"
 echo "rows printed: $out/rows.txt"
