@@ -25,18 +25,20 @@ vd4 b4 a -1m
 
 * BOOTSTRAPPED SWITCH
 * The bootstrap needs its clock, so vin steps from 0.3 to 1.3 V in 0.1 V steps
-* of two periods each and the current is read late in the second p1.
+* of two periods each and the current is read late in the second p1. Four
+* periods at 0.3 V come first, because the switch's local rails and Cb charge
+* over the first cycles after the supply comes up.
 vclk clksrc 0 pulse(0 {vdd} 1n 200p 200p 118.5n 244.140625n)
 rclk clksrc clk 100
 vclkb clkbsrc 0 pulse({vdd} 0 1n 200p 200p 118.5n 244.140625n)
 rclkb clkbsrc clkb 100
 ren onsrc en 100
 vin vin 0 pwl(0 0.3
-+ 488.28125n 0.3 488.38125n 0.4 976.5625n 0.4 976.6625n 0.5
-+ 1464.84375n 0.5 1464.94375n 0.6 1953.125n 0.6 1953.225n 0.7
-+ 2441.40625n 0.7 2441.50625n 0.8 2929.6875n 0.8 2929.7875n 0.9
-+ 3417.96875n 0.9 3418.06875n 1.0 3906.25n 1.0 3906.35n 1.1
-+ 4394.53125n 1.1 4394.63125n 1.2 4882.8125n 1.2 4882.9125n 1.3)
++ 1464.84375n 0.3 1464.94375n 0.4 1953.12500n 0.4 1953.22500n 0.5
++ 2441.40625n 0.5 2441.50625n 0.6 2929.68750n 0.6 2929.78750n 0.7
++ 3417.96875n 0.7 3418.06875n 0.8 3906.25000n 0.8 3906.35000n 0.9
++ 4394.53125n 0.9 4394.63125n 1 4882.81250n 1 4882.91250n 1.1
++ 5371.09375n 1.1 5371.19375n 1.2 5859.37500n 1.2 5859.47500n 1.3)
 xsw vin vout clk clkb en vdd 0 cavsd2_swboot
 vd5 vout vin -1m
 
@@ -78,11 +80,11 @@ echo "info: nswitch1 over 0.3 to 1.3 V $&nswitch1_ron_full_kohm kohm, nswitch2 $
 echo "info: at 0.9 V tgate1 $&tgate1_at_0v9_kohm kohm, tgate2 $&tgate2_at_0v9_kohm kohm"
 
 * BOOTSTRAPPED SWITCH, TRANSIENT
-tran 0.2n 5371n
+tran 0.2n 6347.65625n
 let k = 0
 let swboot_ron_kohm = 0
 while k < 11
-  let t_read = (2 * k + 1) * 244.140625e-9 + 110e-9
+  let t_read = (2 * k + 5) * 244.140625e-9 + 110e-9
   meas tran i_on find i(vd5) at=$&t_read
   let r_step = 1e-3 / abs(i_on) / 1e3
   let vin_step = 0.3 + 0.1 * k

@@ -140,6 +140,15 @@ had turned the gate node off, the gate fell with it by vin, and the turn-off
 charge followed vin (SFDR 80.6 dB at tt, all third harmonic). rel now rises
 through a narrow pull-up until ckd falls, so the gate node is off first.
 
+## Bootstrapped switch: on-resistance highest at tt
+
+The switch_ron row was judged at ss_cold alone, where the first cut was
+weakest. The crossings run read 0.43 kOhm at ss with low passives at 110 C,
+and the switch on its own rails reads 0.39 kOhm at tt against 0.14 kOhm at
+ss_cold, worst at vin = 0.3 V, and at ss_hot its worst is at 0.8 V. The row
+now holds at every corner. The bench also waits four cycles before its first
+reading, since it read the first cycles of the rails' charging as resistance.
+
 ## Loop bench: the first operating point failed on a slower OTA
 
 With OTA1's cascodes ten times longer (the planted fault ota1_long_cascode)
