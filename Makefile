@@ -9,7 +9,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIG := signoff/cavsd2.toml
 
-.PHONY: all setup tools conversion test pytest layout layout-png signoff pending switch-ron window-check clean
+.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check clean
 
 all: conversion
 
@@ -28,7 +28,7 @@ tools:
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
 
 # MAIN JOB
-conversion: setup tools
+conversion: setup tools extracted
 	bash scripts/conversion.sh
 
 # TESTS
@@ -44,11 +44,17 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cavsd2_int1core.tcl </dev/null
 
+# The modulator's configuration simulates this netlist: signoff's extraction of
+# the core with each multi-finger device merged into one instance.
+extracted: layout
+	signoff extract signoff/cavsd2_int1.toml cavsd2_int1core
+	python3 layout/merge.py build/extracted/cavsd2_int1core.spice build/extracted/cavsd2_int1core_merged.spice
+
 layout-png: layout
 	klayout -zz -r layout/png.py
 
 # both configurations at once, the drawn core's beside the modulator's
-signoff: setup tools layout
+signoff: setup tools extracted
 	bash scripts/signoff.sh
 
 pending:
