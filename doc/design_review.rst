@@ -144,29 +144,38 @@ simulations of its own (V1 to V4).
      - loop1 and loop2 built the feedback network from ideal capacitors and
        resistors.
      - minor
-     - loop1 uses the core's MIM units and the project's switch subcircuits
-       with held gates; ideal elements remain in the loop break and the DC
-       hold.
-     - rows pm_ota1 and pm_cmfb1 (beta_p2 0.543, beta_p1 0.668 at ss_hot);
-       *pending*: loop2_network.
+     - loop1 uses int1's MIM units and the project's switch subcircuits with
+       held gates, loop2 int2's with the comparator as its output load;
+       ideal elements remain in the loop break and the DC hold.
+     - rows pm_ota1, pm_cmfb1, pm_ota2 and pm_cmfb2; loop1 and loop2 print
+       beta_p2 and beta_p1 at every corner.
    * - D3
      - OTA1 keeps its gain above A0/2 over 0.36 V a side at ss_hot against
        the 0.41 V that int1 needs.
      - serious
-     - Not mended yet. A candidate with longer cascodes and lower cascode
-       bias reached 0.401 V; the rest needs lower cascode densities in the
-       shared bias and in OTA2.
+     - Not mended in the drawn core yet. A schematic candidate (pair
+       2 x 280/1 a side, sinks 2 x 640/3, NMOS cascodes 400/1, top sources
+       326/3, PMOS cascodes 4 x 500/1, the bias's cascode densities and
+       triode devices to match, OTA2 scaled with them, three MIM output
+       loads) reads 0.4575 V at ss_hot and meets every loop1 row at all four
+       corners. Drawn, it passes DRC and LVS, but the modulator's start-up
+       grows to 12.2 us at tt, beyond what the 74 us record leaves for 256
+       counted cycles, so it is not in this release.
      - project row ota1_swing (loop1 DC sweep), *pending*.
    * - D4
      - At ff_cold the bootstrap's edges put 2.12 V across the release gate
        and 2.09 V gate to drain on the bottom-plate switch.
      - serious
-     - Three attempts are recorded (2.121, 2.072 and 2.021 V). The gate
-       counts the gate-source, gate-drain and drain-source voltage of every
-       MOSFET and the plate voltage of the capacitor; body junctions are
-       printed apart, because the bootstrapped gate sits at vin + vdd over a
-       grounded body by design.
-     - project row swboot_stress (sampler bench), *pending*.
+     - Sizing alone stopped at 2.021 V after three attempts (2.121, 2.072
+       and 2.021 V), because a full-swing gate kicks its neighbours past the
+       rails at a 1.98 V supply. The switch now runs its logic from its own
+       rails, vddlow 50 to 90 mV under vdd and vsshigh about 0.1 V over vss
+       for the input inverters. The worst pair is then the header's own
+       gate-source voltage, which equals the supply. The gate counts the
+       gate-source, gate-drain and drain-source voltage of every MOSFET and
+       the plate voltage of the capacitor; body junctions are printed apart.
+     - project row swboot_stress, sampler bench on the extracted core at
+       every corner; the crossings notes.
    * - V1
      - The trim DAC's 31-to-32 step averaged 0.27 mV against 0.69 mV at
        ss_cold, with one non-monotonic sample.
@@ -175,8 +184,8 @@ simulations of its own (V1 to V4).
        the MSB carried about 2% less current a unit. lvt cascodes and
        steering devices scaled with the bit give the mid-code step within
        1.3% of the mean step (trimstep deck, nominal, all four corners).
-     - *pending*: trim_bench and trim_rows (40-sample rows at both slow
-       corners).
+     - project rows trim_monotonic, trim_mid_step and trim_range on the trim
+       bench, 40 samples at ss_hot and ss_cold.
    * - V2
      - At the first cut's packing the revised plan needs about 45 minutes of
        wall time on 8 cores.
@@ -189,9 +198,10 @@ simulations of its own (V1 to V4).
        bandwidth puts 15.5 uV in band.
      - serious
      - loop1 prints the white density, the p2 loop's noise bandwidth and the
-       sampled in-band noise. The folding sinks give 75% of the white floor;
-       a candidate reached 11.62 uV at ss_hot.
-     - project row ota1_noise (15.5 uV at ss_hot), *pending*.
+       sampled in-band noise. The candidate of D3 lowers the sinks' and top
+       sources' gm against the pair and the noise bandwidth with its output
+       load, and reads 10.16 uV at ss_hot on the schematic.
+     - project row ota1_noise (15.5 uV at ss_hot), *pending* with D3.
    * - V4
      - A kind-analog configuration cannot include the locked limits, whose
        kind is models.
