@@ -158,8 +158,8 @@ simulations of its own (V1 to V4).
        326/3, PMOS cascodes 4 x 500/1, the bias's cascode densities and
        triode devices to match, OTA2 scaled with them, three MIM output
        loads) reads 0.4575 V at ss_hot and meets every loop1 row at all four
-       corners. In one modulator run at tt with it drawn into the core, start-up
-       grew to 12.2 us, beyond what the 74 us record leaves for 256 counted
+       corners. Drawn into the core it passes DRC and LVS, but in one modulator
+       run at tt start-up grew to 12.2 us, beyond what the 74 us record leaves for 256 counted
        cycles, so it is not in this release.
      - project row ota1_swing (loop1 DC sweep), *pending*.
    * - D4
