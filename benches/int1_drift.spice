@@ -60,16 +60,19 @@ cwb2p b2p 0 10f
 cwb2n b2n 0 10f
 
 * PRESET
-* The operating point is taken with 1e6 H holds, which move int1 by less than
-* 0.1 uV over the record and so are open in the transient:
+* The operating point is taken with bench switches that open 1 ns into the
+* transient and hold
 * cmc at the CMFB's switched-capacitor steady state, v(cmc) = outcm - vcm + vbn,
 * and the summing nodes at vcmi with int1 at +preset, so the first p2 starts
 * from a settled CMFB and int1 then swings symmetrically about zero. The CMFB
-* would otherwise take about 80 cycles to charge the 15 pF on cmc.
+* would otherwise take about 80 cycles to charge the 15 pF on cmc. Inductor
+* holds of 1e6 H stalled the first time step in 6 of 80 samples.
+vrelease release 0 pwl(0 1 1n 1 2n 0)
+.model hold sw vt=0.5 vh=0.1 ron=1k roff=1e15
 ecmc cmc_s 0 vol='v(out1p)/2 + v(out1n)/2 - v(vcm) + v(vbn)'
-lcmc cmc_s xint1.xcore.cmc 1e6
+scmc cmc_s xint1.xcore.cmc release 0 hold
 esump sump_s 0 vol='v(vcmi) + (v(out1p) - v(out1n) - preset)/2'
 esumn sumn_s 0 vol='v(vcmi) - (v(out1p) - v(out1n) - preset)/2'
-lsump sump_s xint1.xcore.sump 1e6
-lsumn sumn_s xint1.xcore.sumn 1e6
+ssump sump_s xint1.xcore.sump release 0 hold
+ssumn sumn_s xint1.xcore.sumn release 0 hold
 
