@@ -43,7 +43,13 @@ Changes in this release:
   schematic, since a schematic patch alone never reached the extracted core.
 - The block crossings and the mismatch sweeps are in `doc/crossings.md`.
 
-RESULTS_RUN
+One `bash .ci/run` on a clean clone of commit 1e144c1 beside the shared folder,
+with an empty HOME (the *sign-off run*), exited 0 in 1930 s on 8 cores. The
+modulator's configuration read SIGNOFF OPEN, with every miss on
+`signoff/pending`, and caught both of its planted faults (ota1_long_cascode,
+swboot_ignores_cal); the drawn core's read SIGNOFF PASS and caught its layout
+fault. Its four modulator runs, seven runs at a time, took about 13 to 14
+minutes each. CPU minutes bench by bench were not tabled in this run.
 
 ## Block diagram
 
@@ -67,7 +73,55 @@ the bit through p2.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the sign-off run at every corner, made from its
+spec/values.csv by `python3 scripts/results_table.py` (generated; rows with
+samples show the range of their samples). *extracted core* marks benches that
+instantiate int1 and so simulate the merged extraction of the drawn core;
+*schematic* marks benches of blocks that stay schematic or include a cell
+alone. Rows marked not measured stand on `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Tag |
+|---|---|---|---|---|---|---|
+| sndr (dB) | ≥ 78 |  |  |  |  | not measured |
+| sndr_stretch (dB) | ≥ 84 |  |  |  |  | not measured |
+| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.68 to 2.807 |  | -1.738 to 2.78 |  | extracted core |
+| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  |  |  |  | not measured |
+| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  |  |  |  | not measured |
+| cal_cycles (cycles), 40 samples | ≤ 25000 at ss_hot, ss_cold |  |  |  |  | not measured |
+| settle (mV) | ≤ 1 | 0.009 | 0.0178 | 0.0146 | 0.0019 | extracted core |
+| sfdr_switch (dB) | ≥ 80 | 124.5 | 120.1 | 125.2 | 114.1 | extracted core |
+| pm_ota1 (deg) | ≥ 60 | 72.69 | 77.52 | 79.44 | 68.53 | schematic |
+| pm_cmfb1 (deg) | ≥ 60 | 79.17 | 78.52 | 77.61 | 80.09 | schematic |
+| pm_ota2 (deg) | ≥ 60 | 67.87 | 69.87 | 71.36 | 64.98 | schematic |
+| pm_cmfb2 (deg) | ≥ 60 | 71.99 | 70.67 | 68.92 | 73.04 | schematic |
+| power (mW) | ≤ 1 at tt | 0.7404 |  |  |  | extracted core |
+| dc_error_tt (%FS) | ≤ 1 at tt | 0.03662 |  |  |  | extracted core |
+| dc_error (%FS) | ≤ 2 | 0.03662 | 0.04883 | 0.06104 | 0.03662 | extracted core |
+| model_agree (%FS) | ≤ 1 |  |  |  |  | not measured |
+| startup (us) | ≤ 20 | 8.25 | 8.25 | 8.25 | 9.715 | extracted core |
+| fsm_bench (failures) | ≤ 0 at tt |  |  |  |  | not measured |
+| fsm_reset (bits) | ≤ 0 at tt |  |  |  |  | not measured |
+| flow_violations (violations) | ≤ 0 at tt |  |  |  |  | not measured |
+| flow_setup (ns) | ≥ 0 at tt |  |  |  |  | not measured |
+| flow_hold (ns) | ≥ 0 at tt |  |  |  |  | not measured |
+| cal_isolation (mV) | ≤ 0.1 at tt | 0.0072 |  |  |  | extracted core |
+| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  |  |  |  | not measured |
+| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  |  |  |  | not measured |
+| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  |  |  |  | not measured |
+| sampler_tone (mV) | 508 to 562 | 534.5 | 534.6 | 534.6 | 534.5 | extracted core |
+| ota1_swing (V) | ≥ 0.45 | 0.4299 | 0.3576 | 0.4485 | 0.4821 | schematic |
+| ota1_noise (uV) | ≤ 11 | 14.14 | 15.52 | 11.84 | 12.73 | schematic |
+| swboot_stress (V) | ≤ 1.98 | 1.8 | 1.625 | 1.655 | 1.98 | extracted core |
+| swboot_ron (kOhm) | ≤ 0.5 | 0.3883 | 0.316 | 0.1448 | 0.06013 | schematic |
+| tgate1_tau (ns) | ≤ 4 at ss_cold |  |  | 2.128 |  | schematic |
+| nswitch1_tau (ns) | ≤ 4 at ss_cold |  |  | 0.7735 |  | schematic |
+| tgate2_tau (ns) | ≤ 4 at ss_cold |  |  | 2.127 |  | schematic |
+| nswitch2_tau (ns) | ≤ 4 at ss_cold |  |  | 0.5353 |  | schematic |
+| clock_gap (ns) | ≥ 2 | 5.031 | 8.205 | 7.264 | 3.159 | schematic |
+| clock_p2 (ns) | ≥ 110 | 115.5 | 111.5 | 112.7 | 117.9 | schematic |
+| clock_advance (ns) | ≥ 0.5 | 1.733 | 2.839 | 2.255 | 1.091 | schematic |
+| comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
+| comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
 ## Running it
 
