@@ -1,5 +1,6 @@
-* Bench side of int1 alone in cal mode, shared by the offset and isolation decks.
-* The including deck sets period, tclock and preset and drives vinp and vinn.
+* Bench side of int1 alone in cal mode, shared by the offset, isolation and trim
+* decks. The including deck sets period and tclock, drives vinp, vinn and trim0
+* to trim5, and presets cmc and the summing nodes.
 
 * SUPPLY AND REFERENCES
 vsupply supply 0 {vdd}
@@ -31,13 +32,13 @@ xbitinv d 0 0 bench bench db sky130_fd_sc_hd__inv_1
 * CAL HIGH
 rcal cal bench 1k
 
-* INT1 WITH ITS DRIVERS, TRIM AT 32
+* INT1 WITH ITS DRIVERS
 xclk clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd 0 cavsd2_clkgen
 xbias ibias vbp vbpc vbnc vbn vdd 0 cavsd2_bias
 xdacsw d db p1 p2 cal rp rpb rn rnb cp cpb en vdd 0 cavsd2_dacsw
 xint1 vinp vinn out1p out1n vrefp vrefn vcm vcmi
 + p1 p1b p1a p1ab p2 p2b p2a p2ab rp rpb rn rnb cp cpb en
-+ 0 0 0 0 0 vdd vbp vbpc vbnc vbn vdd 0 cavsd2_int1
++ trim0 trim1 trim2 trim3 trim4 trim5 vbp vbpc vbnc vbn vdd 0 cavsd2_int1
 
 * LOAD
 * int2's input and DAC switches and Cs2, with Cs2's far side at vcmi in place of
@@ -58,21 +59,3 @@ cwa2p a2p 0 20f
 cwa2n a2n 0 20f
 cwb2p b2p 0 10f
 cwb2n b2n 0 10f
-
-* PRESET
-* The operating point is taken with bench switches that open 1 ns into the
-* transient and hold
-* cmc at the CMFB's switched-capacitor steady state, v(cmc) = outcm - vcm + vbn,
-* and the summing nodes at vcmi with int1 at +preset, so the first p2 starts
-* from a settled CMFB and int1 then swings symmetrically about zero. The CMFB
-* would otherwise take about 80 cycles to charge the 15 pF on cmc. Inductor
-* holds of 1e6 H stalled the first time step in 6 of 80 samples.
-vrelease release 0 pwl(0 1 1n 1 2n 0)
-.model hold sw vt=0.5 vh=0.1 ron=1k roff=1e15
-ecmc cmc_s 0 vol='v(out1p)/2 + v(out1n)/2 - v(vcm) + v(vbn)'
-scmc cmc_s xint1.xcore.cmc release 0 hold
-esump sump_s 0 vol='v(vcmi) + (v(out1p) - v(out1n) - preset)/2'
-esumn sumn_s 0 vol='v(vcmi) - (v(out1p) - v(out1n) - preset)/2'
-ssump sump_s xint1.xcore.sump release 0 hold
-ssumn sumn_s xint1.xcore.sumn release 0 hold
-

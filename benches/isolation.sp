@@ -8,6 +8,7 @@ cavsd2 isolation: int1 drift in cal mode with a live input of each polarity
 .param vinhalf=0.15 tflip={tclock+11.75*period}
 
 .include $ROOT/benches/int1_drift.spice
+.include $ROOT/benches/int1_preset.spice
 
 * HALF-SCALE INPUT, REVERSED ONCE
 * The input is reversed in p2 of cycle 12, and the post script counts the last

@@ -7,6 +7,7 @@ cavsd2 offset: int1 drift in cal mode under a fixed alternating bit
 .param preset=0.15
 
 .include $ROOT/benches/int1_drift.spice
+.include $ROOT/benches/int1_preset.spice
 
 * INPUT AT VCM
 rinp cm_s vinp 50

@@ -178,6 +178,18 @@ errors) where a metal2 drop to a far track passed the landing pad of a
 near one a gate length away. The rails' tracks now lie nearest the row, so
 the drops that land on them pass no pad.
 
+## Trim and offset benches: inductor holds on the switch with its own rails
+
+With the bootstrapped switch on its own rails, the 1e6 H holds that preset
+cmc and the summing nodes stalled the transient again: 6 of 80 offset samples
+at the first step and 11 of 80 trim samples at various times ("timestep too
+small"), and 12 more trim samples lost int1's operating point in the 64-code DC
+sweep (int1 at 0.13 to 0.53 V, or its common mode at the rail). Both benches
+now hold those nodes with bench switches that open 1 ns into the transient.
+In the DC sweep the release source takes its time-zero level, so the switches
+close the loops again. Every one of the 80 trim samples and the failed offset
+samples then gave figures.
+
 ## Planted fault: a schematic patch did not reach the drawn core
 
 swboot_ignores_cal patched only the switch's schematic, while every bench that
