@@ -6,7 +6,7 @@ cavsd2 modulator: half-scale DC input from a supply ramp, sinc2-decimated
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Ramp over 2 us, clock from 3 us. The post script counts the 256 cycles that
-* follow start-up, so the record holds them for a start-up of up to 11 us.
+* follow start-up, so the record holds them for a start-up of up to 20 us.
 .param period=244.140625n tramp=2u tclock=3u
 .param vinhalf=0.15
 .include $ROOT/benches/pins.spice
@@ -33,7 +33,7 @@ rcal cal 0 1k
 * TRANSIENT, WITH PROGRESS EVERY 5 US
 * The run pauses at each mark to print how far it has come, since a run takes
 * several minutes.
-let tstop = 74e-6
+let tstop = 83e-6
 let mark = 5e-6
 stop when time > $&mark
 tran 1n $&tstop 0 0.5n

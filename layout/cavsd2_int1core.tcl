@@ -7,11 +7,11 @@ cellname rename (UNNAMED) cavsd2_int1core
 # the group is interdigitated)
 array set ota {
     tail {296 2 16}
-    pair {280 0.7 16}
-    sink {320 4 12}
-    casn {150 1 10}
-    top  {212 2 8}
-    casp {160 0.5 8}
+    pair {560 1 28}
+    sink {1280 3 48}
+    casn {400 1 16}
+    top  {326 3 16}
+    casp {2000 1 76}
 }
 set tgate_n {16 0.15}
 set tgate_p {16 0.35}
@@ -19,6 +19,7 @@ set nswitch {4 0.15}
 set cmfb_n {1 0.15}
 set cmfb_p {2 0.35}
 set unit_cap {13.99 13.99}
+set load_cap {13.99 13.99}
 set sense_cap {13.99 13.99}
 set refresh_cap {9.85 9.85}
 set boot_cap {12.5 12.5}
@@ -446,6 +447,9 @@ lappend rows [list C3 C2 [list \
     [abba xtop p $ota(top) topp topn vdd vbp vbp vdd {topp s topn s vdd s vbp n body s}] \
     [plain xcaspp p $ota(casp) outp vbpc topp vdd {outp n vbpc s topp s body s}] \
     [plain xcaspn p $ota(casp) outn vbpc topn vdd {outn n vbpc s topn s body s}] \
+    [mim xloadd {*}$load_cap outp outn {top s bottom s}] \
+    [mim xloadp {*}$load_cap outp vss {top s bottom s}] \
+    [mim xloadn {*}$load_cap outn vss {top s bottom s}] \
 ]]
 
 lappend rows [list C2 C1 [list \
@@ -474,7 +478,7 @@ set channels {
     C3 {topp topn vbpc vdd outp outn cmc vcm vbn vrefp vrefn vss}
     C2 {vbp outp outn vbnc cmc vss}
     C1 {vdd vss vbp tail vcmi p1a p2a foldn foldp}
-    C0 {outp outn ap an vss sump sumn bp bn}
+    C0 {outp outn ap an vss sumn sump bp bn}
 }
 set shared_tracks {
     C5 {{bootp_vddlow bootn_vddlow} {bootp_vsshigh bootn_vsshigh} {bootp_enb bootn_enb}

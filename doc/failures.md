@@ -209,6 +209,17 @@ points and 200 MB records for one run. The bench drives its phases from
 sources with 0.6 ns edges instead, which give the clock generator's 0.49 ns
 10-90% edge at ff_cold.
 
+## Modulator bench: the record ended before the counted cycles
+
+With OTA1's folding sinks at 1280/3 a side, three times the gate area of the
+earlier 320/4, int1's output common mode stayed at the rail until about 8 us
+at tt (clock from 3 us). We take this to be CMFB1 charging the larger gate
+capacitance on cmc, as in the CMFB start-up entry above, although cmc is not
+in the record. int1 came within 20 mV of vcm at 12.155 us and int2 at 11.06
+us, which left 253 clock cycles in the 74 us record where the post script
+needs 257. The record now runs to 83 us, so it holds the counted cycles for
+any start-up that meets the 20 us row.
+
 ## Layout: generated devices and the array
 
 - magic::gencell refuses a second device with the same parameters, because it
@@ -216,8 +227,14 @@ sources with 0.6 ns edges instead, which give the clock generator's 0.49 ns
 - MIM spacing to unrelated metal3 is 1.34 um (capm.11, 979 errors), so the
   array's column gaps are 3.6 um.
 - Folding-sink fingers of 40 um left diffusion more than 15 um from the tap
-  ring (LU.2), so the sinks have 12 fingers a side.
+  ring (LU.2), so no finger is wider than 27 um (the sinks of 1280/3 have 48
+  fingers a side).
 - Metal3 pads under the metal4 and metal5 stacks were under the 0.24 um2
   minimum area (m3.6) and are 0.5 x 0.5 um.
 - Finger widths off the 5 nm grid gave a gate via that did not connect, which
   LVS showed as a split gate net, so finger widths are rounded to 10 nm.
+- With the pair at L = 1 its gate drops repeat every 5.16 um, and one sump
+  drop passed 0.43 um from the array's sumn landing on C0, under the metal2
+  spacing. The sumn track now lies above the sump track, so the sump drops
+  stop short of it, and the sumn drops pass the array's sump landings 3.5 um
+  away.
