@@ -6,7 +6,7 @@ cavsd2 modulator: half-scale DC input from a supply ramp, sinc2-decimated
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Ramp over 2 us, clock from 3 us. The post script counts the 256 cycles that
-* follow start-up, so the record holds them for a start-up of up to 20 us.
+* follow start-up, so the record holds them for a start-up of up to 11 us.
 .param period=244.140625n tramp=2u tclock=3u
 .param vinhalf=0.15
 .include $ROOT/benches/pins.spice
@@ -27,13 +27,13 @@ rtrim5 trim5 vdd 1k
 rcal cal 0 1k
 
 .save v(clk) v(dout) v(supply) i(vsupply) v(inp_s) v(inn_s) v(refp_s) v(refn_s) v(cm_s)
-+ v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
++ v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.rp) v(xdut.rn)
 
 .control
 * TRANSIENT, WITH PROGRESS EVERY 5 US
 * The run pauses at each mark to print how far it has come, since a run takes
 * several minutes.
-let tstop = 83e-6
+let tstop = 74e-6
 let mark = 5e-6
 stop when time > $&mark
 tran 1n $&tstop 0 0.5n
@@ -51,15 +51,17 @@ end
 * The supply charge is integrated on the simulator's own time points, because
 * the linearized record would miss the sub-nanosecond current spikes.
 let qsupply = integ(-i(vsupply))
-linearize v(clk) v(dout) v(supply) qsupply v(inp_s) v(inn_s) v(refp_s) v(refn_s) v(cm_s) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+linearize v(clk) v(dout) v(xdut.rp) v(xdut.rn) v(supply) qsupply v(inp_s) v(inn_s) v(refp_s) v(refn_s) v(cm_s) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 let clk = v(clk)
 let dout = v(dout)
+let dacp = v(xdut.rp)
+let dacn = v(xdut.rn)
 let cm1 = (v(xdut.out1p)+v(xdut.out1n))/2
 let cm2 = (v(xdut.out2p)+v(xdut.out2n))/2
 let vin = v(inp_s)-v(inn_s)
 let vref = v(refp_s)-v(refn_s)
 let vcm = v(cm_s)
 let vsupply = v(supply)
-wrdata modulator.dat clk dout cm1 cm2 vin vref vcm vsupply qsupply
+wrdata modulator.dat clk dout dacp dacn cm1 cm2 vin vref vcm vsupply qsupply
 .endc
 .end

@@ -4,8 +4,8 @@ Xsensep outp cmc sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 0.4 pF
 Xsensen outn cmc sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 0.4 pF
 
 * REFRESH CAPACITORS
-Xrefreshp ap bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
-Xrefreshn an bn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
+Xrefreshp ap bp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 0.4 pF
+Xrefreshn an bn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 0.4 pF
 
 * SHARE IN P1, P SIDE
 Xsharepn outp p1 ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt gate passes 0.39 to 1.21 V, small for little injection

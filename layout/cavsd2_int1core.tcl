@@ -21,7 +21,7 @@ set cmfb_p {2 0.35}
 set unit_cap {13.99 13.99}
 set load_cap {13.99 13.99}
 set sense_cap {13.99 13.99}
-set refresh_cap {9.85 9.85}
+set refresh_cap {13.99 13.99}
 set boot_cap {12.5 12.5}
 
 # Bootstrapped switch, one row of nf = 1 devices:

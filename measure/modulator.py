@@ -2,7 +2,9 @@
 
 Reads modulator.dat, written by the deck with wrdata, from $SIGNOFF_DIR (or the
 folder given as the first argument). The counted cycles are the 256 that follow
-start-up, and the power is the supply charge over those cycles.
+start-up, and the power is the supply charge over those cycles. Each counted
+bit must match the DAC drive (rp for a one, rn for a zero) in the p2 phase that
+follows it.
 """
 
 import os
@@ -14,7 +16,7 @@ from measure.sinc2 import decimate, error_pct
 from measure.startup import settle_time
 from measure.waves import WaveError, crossings, read_clocked, sample
 
-VECTORS = ["clk", "dout", "cm1", "cm2", "vin", "vref", "vcm", "vsupply", "qsupply"]
+VECTORS = ["clk", "dout", "dacp", "dacn", "cm1", "cm2", "vin", "vref", "vcm", "vsupply", "qsupply"]
 COUNTED = 256
 CM_TOLERANCE = 0.020
 
@@ -54,6 +56,15 @@ def measure(path, counted=COUNTED):
     if not np.all(undecided):
         raise WaveError(f"dout is not at a logic level at {np.count_nonzero(~undecided)} counted edges")
     bits = (levels > half).astype(float)
+
+    # the bit read at clk fall must be the one that drives the DAC in the next p2
+    period = np.median(np.diff(falls))
+    in_p2 = counted_at + period / 4
+    dacp = sample(time, waves["dacp"], in_p2) > half
+    dacn = sample(time, waves["dacn"], in_p2) > half
+    wrong = np.count_nonzero((dacp != (bits > 0)) | (dacn == dacp))
+    if wrong:
+        raise WaveError(f"the DAC drive in p2 differs from the bit read at clk fall in {wrong} counted cycles")
     value = decimate(bits)
     vin = sample(time, waves["vin"], counted_at).mean()
     vref = sample(time, waves["vref"], counted_at).mean()

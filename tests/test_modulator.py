@@ -9,7 +9,7 @@ PERIOD = 1 / 4.096e6
 SUPPLY = 1.8
 
 
-def write_record(path, cycles=300, invert=False, settle_cycle=20, x=0.5, current=0.4e-3):
+def write_record(path, cycles=300, invert=False, settle_cycle=20, x=0.5, current=0.4e-3, dac_slip=None):
     """A record of the ideal loop on a 40-point-a-cycle grid, clock high in the first half."""
     bits = bitstream(x, cycles)
     if invert:
@@ -21,9 +21,16 @@ def write_record(path, cycles=300, invert=False, settle_cycle=20, x=0.5, current
     cycle = np.arange(time.size) // steps
     # dout changes just after clk rises
     dout = SUPPLY * bits[cycle]
+    # rp or rn high by the bit while clk is low, as in p2
+    dac_bits = bits.copy()
+    if dac_slip is not None:
+        dac_bits[dac_slip] = 1 - dac_bits[dac_slip]
+    low = phase >= 0.5
+    dacp = SUPPLY * (low & (dac_bits[cycle] > 0))
+    dacn = SUPPLY * (low & (dac_bits[cycle] == 0))
     drift = np.where(cycle < settle_cycle, 0.1, 0.0)
     columns = {
-        "clk": clk, "dout": dout, "cm1": 0.8 + drift, "cm2": 0.8 - drift,
+        "clk": clk, "dout": dout, "dacp": dacp, "dacn": dacn, "cm1": 0.8 + drift, "cm2": 0.8 - drift,
         "vin": np.full(time.size, 0.3 * x / 0.5), "vref": np.full(time.size, 0.6),
         "vcm": np.full(time.size, 0.8), "vsupply": np.full(time.size, SUPPLY),
         "qsupply": current * time,
@@ -83,6 +90,13 @@ def test_no_startup_fails_with_record_length(tmp_path, capsys):
         measure(tmp_path / "modulator.dat")
     assert main(["modulator", str(tmp_path)]) == 1
     assert "startup_us = " in capsys.readouterr().out
+
+
+def test_dac_bit_other_than_read_fails(tmp_path):
+    # one counted cycle whose p2 drives the other reference, as a latch upset would
+    write_record(tmp_path / "modulator.dat", dac_slip=150)
+    with pytest.raises(WaveError, match="DAC drive"):
+        measure(tmp_path / "modulator.dat")
 
 
 def test_short_record_fails(tmp_path):
