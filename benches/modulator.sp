@@ -29,6 +29,12 @@ rcal cal 0 1k
 .save v(clk) v(dout) v(supply) i(vsupply) v(inp_s) v(inn_s) v(refp_s) v(refn_s) v(cm_s)
 + v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.rp) v(xdut.rn)
 
+* In one run a corner of this bench at commit 6a7ef4f, KLU took 20 to 23% less
+* time than the default solver, with the common modes within 0.1 mV. The
+* bitstream, which is chaotic, moved by one step of the decimated value
+* (0.0122% FS) at ss_cold alone.
+.options klu
+
 .control
 * TRANSIENT, WITH PROGRESS EVERY 5 US
 * The run pauses at each mark to print how far it has come, since a run takes

@@ -1,0 +1,68 @@
+"""Markdown table of the runs, seconds a run and CPU minutes of each bench in a sign-off run.
+
+A run's time is the span from its deck (run.sp) being written to the last write
+of its ngspice log (run.log), so it is the wall time of one single-threaded run
+under the load of the others. Fault reruns are counted apart.
+Usage: python3 scripts/cpu_table.py [RUN_FOLDER]   (default build/signoff/cavsd2)
+"""
+
+import collections
+import glob
+import os
+import sys
+
+
+def run_seconds(folder):
+    deck = os.path.join(folder, "run.sp")
+    log = os.path.join(folder, "run.log")
+    if not (os.path.exists(deck) and os.path.exists(log)):
+        return None
+    return os.path.getmtime(log) - os.path.getmtime(deck)
+
+
+def runs_of(root):
+    """{bench: [(seconds, run name)]} for the spec runs, and the same for the fault reruns."""
+    found = {"spec": collections.defaultdict(list), "faults": collections.defaultdict(list)}
+    for deck in glob.glob(os.path.join(root, "**", "run.sp"), recursive=True):
+        folder = os.path.dirname(deck)
+        parts = os.path.relpath(folder, root).split(os.sep)
+        kind = "faults" if parts[0] == "faults" else "spec"
+        if kind == "spec" and len(parts) != 3:
+            continue
+        seconds = run_seconds(folder)
+        if seconds is None:
+            continue
+        bench = parts[-2]
+        name = f"{parts[1]} {parts[-1]}" if kind == "faults" else parts[-1]
+        found[kind][bench].append((seconds, name))
+    return found
+
+
+def table(found):
+    lines = ["| Bench | Runs | Seconds a run | Slowest run | CPU minutes |", "|---|---|---|---|---|"]
+    total = 0.0
+    for kind in ("spec", "faults"):
+        benches = sorted(found[kind].items(), key=lambda item: -sum(s for s, _ in item[1]))
+        for bench, items in benches:
+            seconds = [s for s, _ in items]
+            slowest = max(items)
+            total += sum(seconds)
+            label = bench if kind == "spec" else f"{bench} (fault reruns)"
+            lines.append(f"| {label} | {len(items)} | {min(seconds):.0f} to {max(seconds):.0f} "
+                         f"| {slowest[1]} | {sum(seconds) / 60:.1f} |")
+    lines.append(f"| total | | | | {total / 60:.1f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    root = argv[1] if len(argv) > 1 else "build/signoff/cavsd2"
+    found = runs_of(root)
+    if not found["spec"]:
+        print(f"cpu_table: no runs under {root}", file=sys.stderr)
+        return 1
+    print(table(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -212,13 +212,52 @@ sources with 0.6 ns edges instead, which give the clock generator's 0.49 ns
 ## Modulator bench: the record ended before the counted cycles
 
 With OTA1's folding sinks at 1280/3 a side, three times the gate area of the
-earlier 320/4, int1's output common mode stayed at the rail until about 8 us
-at tt (clock from 3 us). We take this to be CMFB1 charging the larger gate
-capacitance on cmc, as in the CMFB start-up entry above, although cmc is not
-in the record. int1 came within 20 mV of vcm at 12.155 us and int2 at 11.06
-us, which left 253 clock cycles in the 74 us record where the post script
-needs 257. The record now runs to 83 us, so it holds the counted cycles for
-any start-up that meets the 20 us row.
+earlier 320/4, int1's output common mode stayed at the rail until about 9 us
+at tt (clock from 3 us), because CMFB1 moved the larger gate capacitance on
+cmc by under 1% of its error a cycle through its 0.2 pF refresh capacitors.
+int1 came within 20 mV of vcm at 12.16 us, which left 253 clock cycles in the
+74 us record where the post script needs 257. An 83 us record converted
+(0.50037 at tt, 15 min 36 s on one core). The refresh capacitors are now
+0.4 pF, the size of the sense capacitors, and int1 is within 20 mV of vcm by
+about 8 us in a 20 us run at tt, so the record is back to 74 us. pm_cmfb1
+stays at 80.8 degrees or more over the corners (loop1, each corner run once).
+
+## Modulator bench: a 1 ns step read the wrong bit
+
+A 1 ns step limit at tt read 0.68542 against 0.50037 at 0.5 ns. int1's steps
+in that run followed a correct 3-to-1 pattern, but in some cycles the latch
+flipped at the end of p1: one 0.6 ns step across the comparator's reset edge
+landed on the other state of the StrongARM, and the trapezoidal rule then rang
+about zero on setp, resetn and dout. The DAC used the flipped bit in p2 while
+the post script had read the bit before it at clk fall. The step limit stays
+at 0.5 ns, and the post script now checks each counted bit against the DAC
+drive (rp or rn) in the p2 that follows, so an upset of this kind fails the
+run instead of moving its value.
+
+## Modulator bench: over 15 minutes a run
+
+With the trapezoidal rule, a 0.5 ns step limit and the default solver, one
+run a corner of commit 6a7ef4f took 931 to 976 s at tt, ss_hot and ss_cold and
+1234 s at ff_cold, eight runs at a time. Each setting below was run once at
+each corner on the same commit and compared with those runs, on the decimated
+value, the start-up and the mean common modes of int1 and int2 after 20 us.
+
+| Setting | Seconds a run | Decimated value | Common modes | Kept |
+|---|---|---|---|---|
+| default solver (reference) | 931 to 1234 | 0.5, 0.50049, 0.50024, 0.50037 | | |
+| KLU | 721 to 989 | same, except 0.50037 at ss_cold | within 0.1 mV | yes |
+| KLU and device bypass | 556 to 693 | 0 to 3 steps away | 0.8 to 3.1 mV lower, start-up 11.06 against 8.74 us at ff_cold | no |
+| KLU, gear, 2 ns limit | 588 to 763 | 1 or 2 steps away at three corners | up to 3.0 mV away (int2 at ff_cold) | no |
+
+The values are listed tt, ss_hot, ss_cold, ff_cold, and one step of the
+decimated value is 0.0122% FS. Because the loop is chaotic, any change in the
+arithmetic gives another bitstream, so a step either way is expected of
+rounding alone. The common modes show whether the charge is kept. Bypass
+skips devices whose terminal voltages moved less than the tolerances, and
+over the slow CMFB settling this shifted the levels, so it is not used. A
+clock from 2 us in place of 3 us was tried only together with bypass (start-up
+10.55 us at ff_cold, too late for the record), so the clock still starts at
+3 us.
 
 ## Layout: generated devices and the array
 
