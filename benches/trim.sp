@@ -77,6 +77,12 @@ wrdata offset.dat clk dout out1 vref vsupply
 * DC POINT AT EVERY CODE
 * The clock and bit sources sit low at DC, so each point is taken in p2 with the
 * summing-node holds closing the differential loop.
+* Nearly every point still misses Newton from the last one and is solved again
+* by gmin stepping, so the direct attempt of the operating point is skipped and
+* gmin falls by 100 a step. The nominal ss_cold sweep then took 14,900
+* iterations in place of 26,900, and no code's DC offset moved by more than
+* 0.4 uV in the nominal sweeps at ss_hot and ss_cold.
+option noopiter gminfactor=100
 dc vcode 0 63 1
 let code = v(code)
 let offset = v(xint1.xcore.sump) - v(xint1.xcore.sumn)
