@@ -238,3 +238,33 @@ any start-up that meets the 20 us row.
   spacing. The sumn track now lies above the sump track, so the sump drops
   stop short of it, and the sumn drops pass the array's sump landings 3.5 um
   away.
+
+## Offset and trim benches: a longer step limit moved the sample offsets
+
+A 5 ns step limit in place of 2 ns took 17 to 23% fewer Newton iterations
+and moved the nominal offsets by 0.3 uV at tt and 0.4 uV at ss_cold, but the
+eight offset samples at ss_cold moved by 1.0 to 5.0 uV, and the trim bench's
+nominal offset at ss_cold by 3.8 uV (3.6 and 3.5 uV at 3 and 4 ns). The drift
+over the ten counted cycles carries a few microvolts of step-placement noise
+at ss_cold, so the benches keep 2 ns and take their speed from the KLU solver,
+which gives the same drifts to 1 nV. One lead-in cycle fewer saved 7% of the
+iterations and moved the nominal offsets by 0.7 to 0.9 uV, and was left out
+for the same reason.
+
+## Trim bench: every DC point solved again from zero
+
+In the 64-code sweep, 46 to 64 points a run missed Newton from the last point
+and fell back to dynamic gmin stepping, which starts again from zero node
+voltages, and a point cost 290 iterations at ss_hot and 420 at ss_cold. A
+sweep of the clock generator and the DAC switch logic alone, at 110 C with
+ideal inputs, missed Newton at every point with nothing changing and converged
+with a pivot threshold of 1e-2 in place of 1e-3. On the whole bench that
+threshold did not help, and with ideal phases, DAC drive and bias the ss_cold
+points still missed. At ss_hot the same code solved twice gave output common
+modes 0.5 mV apart, since with cmc held only the output stage's currents set
+it. The spice3 gmin ladder and source stepping, which start from other states,
+ended on DC points up to 1.8 mV away in offset, so the sweep keeps dynamic
+stepping. It now skips the direct attempt and lowers gmin by 100 a step, which
+took the nominal ss_cold sweep from 26,900 to 14,900 iterations on KLU and
+kept every code of the nominal sweeps at ss_hot and ss_cold within 0.4 uV of
+the sweep before.
