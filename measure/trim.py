@@ -16,6 +16,7 @@ from measure.waves import WaveError
 CODES = 64
 MIDDLE = 32
 PRESET = 0.15       # int1 output at the DC points, set by the bench hold
+SOURCE_STEPPING = "Starting source stepping"
 
 
 def read_points(path):
@@ -45,6 +46,24 @@ def check_points(out1, outcm, vcm=0.8):
         code = int(bad[0])
         raise WaveError(f"the DC point at code {code} has int1 at {out1[code]:.3f} V, "
                         f"common mode {outcm[code]:.3f} V")
+
+
+def check_log(path):
+    """No operating point of the run may come from source stepping.
+
+    In a trial sweep, points that ngspice reached by source stepping lay up to
+    1.8 mV away in offset from the same points reached by gmin stepping.
+    ngspice tries source stepping before its last fallback, the transient
+    operating point, so this also stops that one. A folder written by hand has
+    no log.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        return
+    if SOURCE_STEPPING in text:
+        raise WaveError(f"{path}: an operating point fell back to source stepping")
 
 
 def transfer(drift, dc_offsets):
@@ -88,6 +107,7 @@ def write_table(path, table):
 
 
 def measure(folder):
+    check_log(os.path.join(folder, "run.log"))
     drift = offset(os.path.join(folder, "offset.dat"))
     dc_offsets, out1, outcm = read_points(os.path.join(folder, "trim.dat"))
     check_points(out1, outcm)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.trim import CODES, PRESET, check_points, figures, main, read_points, report, transfer
+from measure.trim import CODES, PRESET, check_log, check_points, figures, main, read_points, report, transfer
 from measure.waves import WaveError
 from tests.test_offset import write_drift
 
@@ -136,6 +136,21 @@ def test_folder_with_railed_point(tmp_path, capsys):
     assert main(["trim", str(tmp_path)]) == 1
     assert "code 40" in capsys.readouterr().err
     assert not (tmp_path / "trim_table.txt").exists()
+
+
+def test_source_stepping_fails(tmp_path, capsys):
+    write_drift(tmp_path / "offset.dat", 0.0)
+    write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    check_log(log)
+    assert main(["trim", str(tmp_path)]) == 0
+    capsys.readouterr()
+    log.write_text(log.read_text() + "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n")
+    with pytest.raises(WaveError, match="source stepping"):
+        check_log(log)
+    assert main(["trim", str(tmp_path)]) == 1
+    assert "source stepping" in capsys.readouterr().err
 
 
 def test_no_folder(monkeypatch, tmp_path):
