@@ -264,7 +264,8 @@ points still missed. At ss_hot the same code solved twice gave output common
 modes 0.5 mV apart, since with cmc held only the output stage's currents set
 it. The spice3 gmin ladder and source stepping, which start from other states,
 ended on DC points up to 1.8 mV away in offset, so the sweep keeps dynamic
-stepping. It now skips the direct attempt and lowers gmin by 100 a step, which
-took the nominal ss_cold sweep from 26,900 to 14,900 iterations on KLU and
-kept every code of the nominal sweeps at ss_hot and ss_cold within 0.4 uV of
-the sweep before.
+stepping and the post script fails a run whose log shows source stepping. The
+sweep now skips the direct attempt and lowers gmin by 100 a step, which took
+the nominal ss_cold sweep from 26,900 to 14,900 iterations on KLU and kept
+every code of the nominal sweeps at ss_hot and ss_cold within 0.4 uV of the
+sweep before.
