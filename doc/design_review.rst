@@ -117,6 +117,8 @@ Review of the first cut
 The first cut was read as a whole and one clean-clone CI run was repeated
 (D1 to D4); a second reviewer worked cases through the revised plan with kit
 simulations of its own (V1 to V4).
+The figures given for the fixes come from the sign-off run of the README
+(commit 7a1eb84) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -133,13 +135,17 @@ simulations of its own (V1 to V4).
        about 110 minutes.
      - serious
      - The offset bench runs int1 alone with int2's input network as its
-       load, a bench bit from standard cells and cal high, from a DC hold
-       that presets cmc and the summing nodes (10 s a run). The input
-       reversal has its own one-run bench. The modulator counts the 256
-       cycles after start-up and stops at 74 us. The two configurations run
-       at the same time.
+       load, a bench bit from standard cells and cal high, from bench
+       switches that preset cmc and the summing nodes (8 to 14 s a run in
+       the sign-off run). The input reversal has its own one-run bench. The
+       trim bench takes its 64 DC points with faster gmin stepping (15 to
+       26 s a sample). The modulator counts the 256 cycles after start-up
+       in a 74 us record and runs on KLU (8.8 to 13.1 minutes a run). The
+       two configurations run at the same time. The sign-off run took 1482 s
+       of wall time and about 129 CPU-minutes.
      - ``.ci/run`` wall time and the README's CPU table; row offset_pre;
-       *pending*: modulator_time (a run is still about 10 to 11 minutes).
+       *pending*: modulator_time (ff_cold over the 10-minute aim) and
+       offset_samples.
    * - D2
      - loop1 and loop2 built the feedback network from ideal capacitors and
        resistors.
@@ -153,15 +159,18 @@ simulations of its own (V1 to V4).
      - OTA1 keeps its gain above A0/2 over 0.36 V a side at ss_hot against
        the 0.41 V that int1 needs.
      - serious
-     - Not mended in the drawn core yet. A schematic candidate (pair
-       2 x 280/1 a side, sinks 2 x 640/3, NMOS cascodes 400/1, top sources
-       326/3, PMOS cascodes 4 x 500/1, the bias's cascode densities and
-       triode devices to match, OTA2 scaled with them, three MIM output
-       loads) reads 0.4575 V at ss_hot and meets every loop1 row at all four
-       corners. Drawn into the core it passes DRC and LVS, but in one modulator
-       run at tt start-up grew to 12.2 us, beyond what the 74 us record leaves for 256 counted
-       cycles, so it is not in this release.
-     - project row ota1_swing (loop1 DC sweep), *pending*.
+     - OTA1 was redesigned: pair 2 x 280/1 a side, folding sinks 2 x 640/3,
+       NMOS cascodes 400/1, top sources 326/3, PMOS cascodes 4 x 500/1 and
+       three 0.4 pF MIM output loads, with the bias's cascode densities and
+       triode devices to match and OTA2's sinks at 340/2 with cascodes at the
+       same densities. It is drawn into the core (pair, sinks and top
+       sources common-centroid with end dummies) and passes DRC and LVS. The
+       three times larger sink gate slowed CMFB1's start-up to 12.2 us at tt,
+       so the refresh capacitors went from 0.2 to 0.4 pF, which brought it
+       to 8.0 to 8.7 us over the corners. In the sign-off run loop1 reads
+       0.4575 V at ss_hot and 0.52 to 0.56 V at the other corners, with A0
+       65.4 to 66.1 dB.
+     - project row ota1_swing (loop1 DC sweep), every corner.
    * - D4
      - At ff_cold the bootstrap's edges put 2.12 V across the release gate
        and 2.09 V gate to drain on the bottom-plate switch.
@@ -190,18 +199,19 @@ simulations of its own (V1 to V4).
      - At the first cut's packing the revised plan needs about 45 minutes of
        wall time on 8 cores.
      - serious
-     - As D1; the CPU table in the README is taken from the final run.
-     - ``.ci/run`` wall time.
+     - As D1. The sign-off run took 1482 s on 8 cores.
+     - ``.ci/run`` wall time; the README's CPU table.
    * - V3
      - .noise over 1 Hz to 16 kHz misses the wideband thermal noise that the
        integrator samples; at ss_hot 24 nV/rtHz over a 53 MHz noise
        bandwidth puts 15.5 uV in band.
      - serious
      - loop1 prints the white density, the p2 loop's noise bandwidth and the
-       sampled in-band noise. The candidate of D3 lowers the sinks' and top
-       sources' gm against the pair and the noise bandwidth with its output
-       load, and reads 10.16 uV at ss_hot on the schematic.
-     - project row ota1_noise (15.5 uV at ss_hot), *pending* with D3.
+       sampled in-band noise. The OTA1 of D3 lowers the sinks' and top
+       sources' gm against the pair, and its output load narrows the noise
+       bandwidth. In the sign-off run it reads 26.1 nV/rtHz over 19.4 MHz
+       at ss_hot, 10.16 uV in band, and 7.8 to 9.7 uV at the other corners.
+     - project row ota1_noise, every corner.
    * - V4
      - A kind-analog configuration cannot include the locked limits, whose
        kind is models.

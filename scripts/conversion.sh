@@ -11,7 +11,7 @@ python=${PYTHON:-python3}
 start=$(date +%s)
 
 echo "conversion: whole modulator on transistors at tt (1.8 V, 27 C), 74 us simulated;"
-echo "conversion: this takes about 15 minutes on one core"
+echo "conversion: this takes about 10 minutes on one core"
 signoff sim signoff/cavsd2.toml modulator --corner tt --out "$out" >"$out.log" 2>&1 &
 sim=$!
 

@@ -21,35 +21,71 @@ by one Magic script, `layout/cavsd2_int1core.tcl` (`make layout`), and passes
 DRC, LVS and extraction in `signoff/cavsd2_int1.toml`. Every bench that
 instantiates int1 in `signoff/cavsd2.toml` simulates the extracted core, with
 each multi-finger device merged into one instance by `layout/merge.py` (`make
-extracted`), which cut a settle run from 82 to 57 s and moved its figure by
-0.1 uV. The trim DAC stays schematic. The picture is made by `make layout-png`.
+extracted`). The trim DAC stays schematic. The picture is made by `make
+layout-png`.
 
 ![drawn core of the first integrator](doc/int1core_layout.png)
 
 Changes in this release:
 
-- The bootstrapped switch runs its logic from its own rails, 50 to 90 mV under
-  vdd and about 0.1 V over vss, which holds every device within 1.98 V at
-  ff_cold (swboot_stress). Its on-resistance is now judged at every corner.
-- The sampler bench runs on the extracted core with p2 held low, so
-  sfdr_switch, sampler_tone and swboot_stress are extracted figures.
-- loop2 is built on int2's MIM units and switches with the comparator as its
-  load, and both loop benches start Newton near their settled levels, so the
-  planted fault ota1_long_cascode reads a phase margin (-1.03 degrees at tt).
-- The trim bench runs its 40 samples at ss_hot and ss_cold, writes each
-  sample's 64-code table and carries the rows trim_monotonic, trim_mid_step
-  and trim_range.
-- The planted fault swboot_ignores_cal patches the layout table with the
-  schematic, since a schematic patch alone never reached the extracted core.
-- The block crossings and the mismatch sweeps are in `doc/crossings.md`.
+- OTA1 is redesigned for output swing and sampled noise: a 2 x 280/1 pair a
+  side, folding sinks of 2 x 640/3, PMOS cascodes of 4 x 500/1 and three
+  0.4 pF MIM output loads, with the bias and OTA2's sinks and cascodes at the
+  same densities. It holds its gain above A0/2 over 0.4575 V a side at ss_hot
+  (ota1_swing) and samples 10.16 uV in band there (ota1_noise), and it is
+  drawn into the core (109,000 um2).
+- CMFB1's refresh capacitors are 0.4 pF, so int1's common mode settles by
+  8.0 to 8.7 us over the corners with the larger sinks.
+- The modulator bench runs on KLU and counts the 256 cycles after start-up in
+  a 74 us record. It also checks each counted bit against the DAC drive in
+  the following p2, which catches a latch upset that a coarser step produced
+  in simulation.
+- The offset, isolation and trim benches run on KLU, and the trim bench's
+  64-code DC sweep steps gmin faster. The trim post script fails a run whose
+  operating point came from source stepping.
+- `scripts/cpu_table.py` tables each bench's runs and times from a run folder.
 
-One `bash .ci/run` on a clean clone of commit 1e144c1 beside the shared folder,
-with an empty HOME (the *sign-off run*), exited 0 in 1930 s on 8 cores. The
-modulator's configuration read SIGNOFF OPEN, with every miss on
-`signoff/pending`, and caught both of its planted faults (ota1_long_cascode,
-swboot_ignores_cal); the drawn core's read SIGNOFF PASS and caught its layout
-fault. Its four modulator runs, seven runs at a time, took about 13 to 14
-minutes each. CPU minutes bench by bench were not tabled in this run.
+One `bash .ci/run` on a clean clone of commit 7a1eb84 beside the shared folder,
+with an empty HOME (the *sign-off run*), exited 0 in 1482 s on 8 cores. The
+modulator's configuration read SIGNOFF OPEN, with the rows of the model, the
+calibration FSM, its flow and the trim search open on `signoff/pending`, and
+caught both of its planted faults (ota1_long_cascode, swboot_ignores_cal).
+The drawn core's configuration read SIGNOFF PASS and caught its layout fault.
+The two ran at the same time with 7 and 1 jobs. Beside the parts still to
+build, `signoff/pending` holds the modulator's run time at ff_cold against its
+10-minute aim, the spread of the int1-alone offset bench against the
+whole-modulator deck, and OTA1's sampled noise at the 110 C crossings
+(`doc/crossings.md`), 11.31 to 11.80 uV against 11 uV.
+
+CPU time of the sign-off run, made from its run folders by `python3
+scripts/cpu_table.py build/signoff/cavsd2` and `... build/signoff/cavsd2_int1`
+(generated). A run's seconds are the wall time of one single-threaded ngspice
+run with the other runs beside it.
+
+| Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
+|---|---|---|---|---|---|
+| cavsd2 | modulator | 4 | 529 to 786 | ff_cold | 40.5 |
+| cavsd2 | trim | 80 | 15 to 26 | ss_cold_sample_34 | 25.5 |
+| cavsd2 | sampler | 4 | 214 to 246 | ss_cold | 15.2 |
+| cavsd2 | offset | 80 | 8 to 14 | tt_sample_3 | 13.7 |
+| cavsd2 | settle | 4 | 51 to 119 | ff_cold | 4.6 |
+| cavsd2 | comp | 4 | 56 to 61 | ff_cold | 3.9 |
+| cavsd2 | loop1 | 4 | 26 to 63 | ff_cold | 3.0 |
+| cavsd2 | clkgen | 4 | 15 to 17 | tt | 1.1 |
+| cavsd2 | switch_ron | 4 | 7 to 9 | tt | 0.5 |
+| cavsd2 | isolation | 1 | 15 to 15 | tt | 0.3 |
+| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.1 |
+| cavsd2 | loop1 (fault reruns) | 4 | 40 to 59 | ota1_long_cascode ff_cold | 3.4 |
+| cavsd2 | isolation (fault reruns) | 1 | 18 to 18 | swboot_ignores_cal tt | 0.3 |
+| cavsd2 | total | | | | 112.0 |
+| cavsd2_int1 | settle | 3 | 154 to 462 | ff_cold | 15.2 |
+| cavsd2_int1 | total | | | | 15.2 |
+
+The extraction, DRC, LVS and layout fault of the drawn core took about 2
+minutes more (33, 41, 42 and 13 s). The whole run is about 129 CPU-minutes
+against the budget of 150, and no run took more than 15 minutes. The modulator runs took 8.8 to 9.3
+minutes except at ff_cold (13.1 minutes), against the 10-minute aim, which
+stays on `signoff/pending` as modulator_time.
 
 ## Block diagram
 
@@ -78,39 +114,42 @@ spec/values.csv by `python3 scripts/results_table.py` (generated; rows with
 samples show the range of their samples). *extracted core* marks benches that
 instantiate int1 and so simulate the merged extraction of the drawn core;
 *schematic* marks benches of blocks that stay schematic or include a cell
-alone. Rows marked not measured stand on `signoff/pending`.
+alone. Rows marked not measured stand on `signoff/pending`. settle at ss_hot
+reads 0.301 mV with the redesigned OTA1 and its output loads, against 0.0178
+mV before, and trim_mid_step has 0.0036 of a step of margin in its worst
+sample (ss_cold).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Tag |
 |---|---|---|---|---|---|---|
 | sndr (dB) | ≥ 78 |  |  |  |  | not measured |
 | sndr_stretch (dB) | ≥ 84 |  |  |  |  | not measured |
-| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.68 to 2.807 |  | -1.738 to 2.78 |  | extracted core |
+| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.504 to 2.195 |  | -1.554 to 2.144 |  | extracted core |
 | offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  |  |  |  | not measured |
 | cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  |  |  |  | not measured |
 | cal_cycles (cycles), 40 samples | ≤ 25000 at ss_hot, ss_cold |  |  |  |  | not measured |
-| settle (mV) | ≤ 1 | 0.009 | 0.0178 | 0.0146 | 0.0019 | extracted core |
-| sfdr_switch (dB) | ≥ 80 | 124.5 | 120.1 | 125.2 | 114.1 | extracted core |
-| pm_ota1 (deg) | ≥ 60 | 72.69 | 77.52 | 79.44 | 68.53 | schematic |
-| pm_cmfb1 (deg) | ≥ 60 | 79.17 | 78.52 | 77.61 | 80.09 | schematic |
-| pm_ota2 (deg) | ≥ 60 | 67.87 | 69.87 | 71.36 | 64.98 | schematic |
-| pm_cmfb2 (deg) | ≥ 60 | 71.99 | 70.67 | 68.92 | 73.04 | schematic |
-| power (mW) | ≤ 1 at tt | 0.7404 |  |  |  | extracted core |
-| dc_error_tt (%FS) | ≤ 1 at tt | 0.03662 |  |  |  | extracted core |
-| dc_error (%FS) | ≤ 2 | 0.03662 | 0.04883 | 0.06104 | 0.03662 | extracted core |
+| settle (mV) | ≤ 1 | 0.0037 | 0.301 | 0.0056 | 0.0003 | extracted core |
+| sfdr_switch (dB) | ≥ 80 | 125.6 | 119.1 | 121.3 | 115.2 | extracted core |
+| pm_ota1 (deg) | ≥ 60 | 70.4 | 72.08 | 72.58 | 67.96 | schematic |
+| pm_cmfb1 (deg) | ≥ 60 | 84.88 | 82.83 | 80.77 | 86.85 | schematic |
+| pm_ota2 (deg) | ≥ 60 | 62.67 | 63.5 | 63.94 | 60.38 | schematic |
+| pm_cmfb2 (deg) | ≥ 60 | 79.41 | 78.07 | 76.98 | 80.89 | schematic |
+| power (mW) | ≤ 1 at tt | 0.7279 |  |  |  | extracted core |
+| dc_error_tt (%FS) | ≤ 1 at tt | 5.633e-10 |  |  |  | extracted core |
+| dc_error (%FS) | ≤ 2 | 5.633e-10 | 0.04883 | 0.03662 | 0.03662 | extracted core |
 | model_agree (%FS) | ≤ 1 |  |  |  |  | not measured |
-| startup (us) | ≤ 20 | 8.25 | 8.25 | 8.25 | 9.715 | extracted core |
+| startup (us) | ≤ 20 | 8.006 | 8.005 | 8.738 | 8.737 | extracted core |
 | fsm_bench (failures) | ≤ 0 at tt |  |  |  |  | not measured |
 | fsm_reset (bits) | ≤ 0 at tt |  |  |  |  | not measured |
 | flow_violations (violations) | ≤ 0 at tt |  |  |  |  | not measured |
 | flow_setup (ns) | ≥ 0 at tt |  |  |  |  | not measured |
 | flow_hold (ns) | ≥ 0 at tt |  |  |  |  | not measured |
-| cal_isolation (mV) | ≤ 0.1 at tt | 0.0072 |  |  |  | extracted core |
-| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  |  |  |  | not measured |
-| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  |  |  |  | not measured |
-| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  |  |  |  | not measured |
+| cal_isolation (mV) | ≤ 0.1 at tt | 0.0056 |  |  |  | extracted core |
+| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 0.5087 to 0.8056 | 0.3566 to 0.6858 |  | extracted core |
+| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  | -0.383 to 0.3416 | -0.4964 to 0.4442 |  | extracted core |
+| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 23.96 to 25.9 | 20.22 to 22.28 |  | extracted core |
 | sampler_tone (mV) | 508 to 562 | 534.5 | 534.6 | 534.6 | 534.5 | extracted core |
-| ota1_swing (V) | ≥ 0.45 | 0.4299 | 0.3576 | 0.4485 | 0.4821 | schematic |
-| ota1_noise (uV) | ≤ 11 | 14.14 | 15.52 | 11.84 | 12.73 | schematic |
+| ota1_swing (V) | ≥ 0.45 | 0.5237 | 0.4575 | 0.5373 | 0.5603 | schematic |
+| ota1_noise (uV) | ≤ 11 | 9.707 | 10.16 | 7.801 | 8.989 | schematic |
 | swboot_stress (V) | ≤ 1.98 | 1.8 | 1.625 | 1.655 | 1.98 | extracted core |
 | swboot_ron (kOhm) | ≤ 0.5 | 0.3883 | 0.316 | 0.1448 | 0.06013 | schematic |
 | tgate1_tau (ns) | ≤ 4 at ss_cold |  |  | 2.128 |  | schematic |
@@ -134,9 +173,10 @@ Debian packages can be installed) and need ngspice, the sky130A kit under
 
 The conversion runs the modulator bench at tt and prints its progress every
 5 us of simulated time, then the decimated value, its error, the power and
-the start-up time. It took 15 min 27 s on one core of a lightly loaded 8-core
-machine (commit bebe554), and exits 0 only when the record was converted and
-measured.
+the start-up time. On a clean clone of commit 7a1eb84 with an empty HOME it
+took 561 s after set-up on one core of a lightly loaded 8-core machine,
+printed 0.5 of full scale (ideal 0.5), 0.7279 mW and 8.006 us, and exited 0.
+It exits 0 only when the record was converted and measured.
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stand on

@@ -17,11 +17,16 @@ the two passive crossings are corners of a scratch configuration that
 `scripts/crossings.sh` writes under build/crossings. Every figure below was
 printed by
 
-    bash scripts/crossings.sh clkgen comp loop2
-    CROSSINGS_JOBS=4 bash scripts/crossings.sh sampler settle loop1 switch_ron offset
+    bash scripts/crossings.sh clkgen comp
+    CROSSINGS_JOBS=4 bash scripts/crossings.sh sampler switch_ron offset
 
-on the design of this release, with the core extracted wherever a bench uses
-int1 (settle, sampler, offset). OTA1 and the bias are the first cut's.
+on the previous release, whose OTA1 and bias were the first cut's, and by
+
+    CROSSINGS_JOBS=4 bash scripts/crossings.sh loop1 loop2 settle
+
+on this release (commit 7a1eb84, the redesigned OTA1, its bias and OTA2), with
+the core extracted wherever a bench uses int1 (settle, sampler, offset). The
+sampler and offset crossings were not run again on this release.
 
 ## Results
 
@@ -32,30 +37,34 @@ int1 (settle, sampler, offset). OTA1 and the bias are the first cut's.
 | clkgen | clock_advance (ns) | ≥ 0.5 | 2.13 | 1.47 | 2.84 | 1.09 |
 | comp | comp_decision (ns) | ≤ 20 | 0.396 | 0.371 | 0.674 | 0.337 |
 | comp | comp_wrong | 0 | 0 | 0 | 0 | 0 |
-| loop2 | pm_ota2 (deg) | ≥ 60 | 65.86 | 65.42 | 67.38 | 67.23 |
-| loop2 | pm_cmfb2 (deg) | ≥ 60 | 73.88 | 73.64 | 73.67 | 70.12 |
-| loop1 | pm_ota1 (deg) | ≥ 60 | 70.49 | 68.90 | 73.84 | 71.53 |
-| loop1 | pm_cmfb1 (deg) | ≥ 60 | 81.02 | 80.73 | 80.22 | 78.13 |
-| loop1 | ota1_swing (V) | ≥ 0.45 | 0.373 | 0.389 | 0.358 | 0.482 |
-| loop1 | ota1_noise (µV) | ≤ 11 | 17.01 | 16.80 | 17.04 | 11.40 |
+| loop2 | pm_ota2 (deg) | ≥ 60 | 62.37 | 61.46 | 62.42 | 61.58 |
+| loop2 | pm_cmfb2 (deg) | ≥ 60 | 81.38 | 80.86 | 81.09 | 77.72 |
+| loop1 | pm_ota1 (deg) | ≥ 60 | 69.91 | 69.18 | 70.48 | 69.54 |
+| loop1 | pm_cmfb1 (deg) | ≥ 60 | 86.57 | 86.37 | 85.48 | 84.25 |
+| loop1 | ota1_swing (V) | ≥ 0.45 | 0.462 | 0.484 | 0.4575 | 0.560 |
+| loop1 | ota1_noise (µV) | ≤ 11 | 11.67 | 11.80 | 11.31 | 8.04 |
 | switch_ron | swboot_ron (kOhm) | ≤ 0.5 | 0.181 | 0.333 | 0.431 | 0.068 |
 | switch_ron | tgate1_tau (ns) | ≤ 4 | 0.749 | 0.445 | 1.148 | 0.427 |
 | switch_ron | nswitch1_tau (ns) | ≤ 4 | 0.739 | 0.441 | 1.092 | 0.280 |
 | switch_ron | tgate2_tau (ns) | ≤ 4 | 0.651 | 0.407 | 1.040 | 0.384 |
 | switch_ron | nswitch2_tau (ns) | ≤ 4 | 0.479 | 0.284 | 0.731 | 0.181 |
-| settle | settle (mV) | ≤ 1 | 0.0088 | 0.0025 | 0.0113 | 0.0021 |
+| settle | settle (mV) | ≤ 1 | 0.0115 | 0.0142 | 0.0037 | 0.0053 |
 | sampler | sfdr_switch (dB) | ≥ 80 | 117.13 | 111.67 | 117.84 | 115.98 |
 | sampler | sampler_tone (mV) | 508 to 562 | 534.52 | 534.47 | 534.56 | 534.55 |
 | sampler | swboot_stress (V) | ≤ 1.98 | 1.620 | 1.980 | 1.625 | 1.980 |
 | offset | offset, nominal (mV) | ±18 | 0.483 | 0.476 | 0.459 | 0.405 |
 
-Every block works at every crossing. The rows it misses are the two OTA1 rows
-that already stand on `signoff/pending` at the locked corners. The switch_ron
-runs were made before the bench gained its four-cycle lead-in, and the
-bootstrapped switch's on-resistance proved highest at 110 C and at tt rather
-than at ss_cold, so the swboot_ron row now holds at every corner. The
-stress of 1.98 V at 1.98 V is the switch's header, whose gate-source voltage is
-the supply.
+Every block works at every crossing. With the redesigned OTA1, ota1_noise
+misses at the three 110 C crossings (11.31 to 11.80 uV against 11 uV), where
+the white density is 27.7 to 28.4 nV/rtHz and, with the capacitors low or the
+transistors fast, the noise bandwidth 21.4 to 22.4 MHz against 19.4 MHz at
+ss_hot. This stands on `signoff/pending` as ota1_noise_crossings. The
+first-cut OTA1 missed ota1_swing and ota1_noise at these crossings as at the
+locked corners. The switch_ron runs were made before the bench gained its
+four-cycle lead-in, and the bootstrapped switch's on-resistance proved highest
+at 110 C and at tt rather than at ss_cold, so the swboot_ron row now holds at
+every corner. The stress of 1.98 V at 1.98 V is the switch's header, whose
+gate-source voltage is the supply.
 
 ## Mismatch
 

@@ -259,6 +259,17 @@ clock from 2 us in place of 3 us was tried only together with bypass (start-up
 10.55 us at ff_cold, too late for the record), so the clock still starts at
 3 us.
 
+## OTA1 sampled noise at the hot crossings
+
+The redesigned OTA1 meets ota1_noise at the four locked corners (10.16 uV at
+ss_hot), but loop1 at the 110 C crossings read 11.31 to 11.80 uV. At ss with
+the capacitors low, and at ff with either supply, the noise bandwidth is 21.4
+to 22.4 MHz against 19.4 MHz at ss_hot, over the same white density of about
+28 nV/rtHz. More output load would narrow it, but settle at ss_hot already
+reads 0.301 mV of its 1 mV, and a single-pole estimate from that figure puts
+the 13% less bandwidth needed at about 0.8 mV. Not mended yet, so it stands on
+the pending list.
+
 ## Layout: generated devices and the array
 
 - magic::gencell refuses a second device with the same parameters, because it
