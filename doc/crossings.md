@@ -18,15 +18,16 @@ the two passive crossings are corners of a scratch configuration that
 printed by
 
     bash scripts/crossings.sh clkgen comp
-    CROSSINGS_JOBS=4 bash scripts/crossings.sh sampler switch_ron offset
+    CROSSINGS_JOBS=4 bash scripts/crossings.sh switch_ron
 
-on the previous release, whose OTA1 and bias were the first cut's, and by
+on the previous release, whose OTA1 and bias were the first cut's (these
+blocks have not changed since), and by
 
     CROSSINGS_JOBS=4 bash scripts/crossings.sh loop1 loop2 settle
+    CROSSINGS_JOBS=4 bash scripts/crossings.sh sampler offset
 
 on this release (commit 7a1eb84, the redesigned OTA1, its bias and OTA2), with
-the core extracted wherever a bench uses int1 (settle, sampler, offset). The
-sampler and offset crossings were not run again on this release.
+the core extracted wherever a bench uses int1 (settle, sampler, offset).
 
 ## Results
 
@@ -49,10 +50,10 @@ sampler and offset crossings were not run again on this release.
 | switch_ron | tgate2_tau (ns) | ≤ 4 | 0.651 | 0.407 | 1.040 | 0.384 |
 | switch_ron | nswitch2_tau (ns) | ≤ 4 | 0.479 | 0.284 | 0.731 | 0.181 |
 | settle | settle (mV) | ≤ 1 | 0.0115 | 0.0142 | 0.0037 | 0.0053 |
-| sampler | sfdr_switch (dB) | ≥ 80 | 117.13 | 111.67 | 117.84 | 115.98 |
-| sampler | sampler_tone (mV) | 508 to 562 | 534.52 | 534.47 | 534.56 | 534.55 |
+| sampler | sfdr_switch (dB) | ≥ 80 | 117.28 | 112.43 | 118.14 | 114.16 |
+| sampler | sampler_tone (mV) | 508 to 562 | 534.52 | 534.48 | 534.56 | 534.55 |
 | sampler | swboot_stress (V) | ≤ 1.98 | 1.620 | 1.980 | 1.625 | 1.980 |
-| offset | offset, nominal (mV) | ±18 | 0.483 | 0.476 | 0.459 | 0.405 |
+| offset | offset, nominal (mV) | ±18 | 0.452 | 0.445 | 0.429 | 0.369 |
 
 Every block works at every crossing. With the redesigned OTA1, ota1_noise
 misses at the three 110 C crossings (11.31 to 11.80 uV against 11 uV), where
