@@ -4,8 +4,8 @@
 
 * SOLVER
 * KLU in place of the default sparse solver gave the same drift offsets to
-* 1 nV in nominal runs at tt, ss_hot and ss_cold, and the offset run at tt
-* took 9.0 s in place of 11.0 s.
+* 1 nV in nominal runs at tt, ss_hot and ss_cold of commit e7d6798, and the
+* offset run at tt took 9.0 s in place of 11.0 s.
 .options klu
 
 * SUPPLY AND REFERENCES

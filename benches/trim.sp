@@ -79,9 +79,9 @@ wrdata offset.dat clk dout out1 vref vsupply
 * summing-node holds closing the differential loop.
 * Nearly every point still misses Newton from the last one and is solved again
 * by gmin stepping, so the direct attempt of the operating point is skipped and
-* gmin falls by 100 a step. The nominal ss_cold sweep then took 14,900
-* iterations in place of 26,900, and no code's DC offset moved by more than
-* 0.4 uV in the nominal sweeps at ss_hot and ss_cold.
+* gmin falls by 100 a step. In nominal runs of commit e7d6798 the ss_cold
+* sweep then took 14,900 iterations in place of 26,900, and no code's DC offset
+* moved by more than 0.4 uV at ss_hot or ss_cold.
 option noopiter gminfactor=100
 dc vcode 0 63 1
 let code = v(code)

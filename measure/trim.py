@@ -54,14 +54,16 @@ def check_log(path):
     In a trial sweep, points that ngspice reached by source stepping lay up to
     1.8 mV away in offset from the same points reached by gmin stepping.
     ngspice tries source stepping before its last fallback, the transient
-    operating point, so this also stops that one. A folder written by hand has
-    no log.
+    operating point, so this also stops that one. A missing or empty log fails,
+    since then the check cannot be made.
     """
     try:
         with open(path) as handle:
             text = handle.read()
     except FileNotFoundError:
-        return
+        raise WaveError(f"{path}: no ngspice log, so the operating points cannot be checked") from None
+    if not text.strip():
+        raise WaveError(f"{path}: the ngspice log is empty")
     if SOURCE_STEPPING in text:
         raise WaveError(f"{path}: an operating point fell back to source stepping")
 

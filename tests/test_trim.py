@@ -113,7 +113,12 @@ def test_railed_point_fails():
         check_points(np.full(CODES, PRESET), np.full(CODES, 1.2))
 
 
+def write_log(folder):
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
 def test_folder_end_to_end(tmp_path, capsys):
+    write_log(tmp_path)
     write_drift(tmp_path / "offset.dat", 0.0021)
     write_points(tmp_path / "trim.dat", linear(0.7e-3, constant=0.0005))
     assert main(["trim", str(tmp_path)]) == 0
@@ -129,6 +134,7 @@ def test_folder_end_to_end(tmp_path, capsys):
 
 
 def test_folder_with_railed_point(tmp_path, capsys):
+    write_log(tmp_path)
     write_drift(tmp_path / "offset.dat", 0.0)
     outcm = np.full(CODES, 0.8)
     outcm[40] = 1.6
@@ -141,8 +147,8 @@ def test_folder_with_railed_point(tmp_path, capsys):
 def test_source_stepping_fails(tmp_path, capsys):
     write_drift(tmp_path / "offset.dat", 0.0)
     write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    write_log(tmp_path)
     log = tmp_path / "run.log"
-    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     check_log(log)
     assert main(["trim", str(tmp_path)]) == 0
     capsys.readouterr()
@@ -151,6 +157,16 @@ def test_source_stepping_fails(tmp_path, capsys):
         check_log(log)
     assert main(["trim", str(tmp_path)]) == 1
     assert "source stepping" in capsys.readouterr().err
+
+
+def test_missing_or_empty_log_fails(tmp_path, capsys):
+    write_drift(tmp_path / "offset.dat", 0.0)
+    write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    assert main(["trim", str(tmp_path)]) == 1
+    assert "no ngspice log" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(WaveError, match="empty"):
+        check_log(tmp_path / "run.log")
 
 
 def test_no_folder(monkeypatch, tmp_path):

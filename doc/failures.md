@@ -270,6 +270,14 @@ reads 0.301 mV of its 1 mV, and a single-pole estimate from that figure puts
 the 13% less bandwidth needed at about 0.8 mV. Not mended yet, so it stands on
 the pending list.
 
+## Trim post script: a missing log passed the source-stepping check
+
+The check that fails a trim run whose operating point came from source
+stepping returned quietly when the run folder held no ngspice log, so a run
+whose log went missing would have been measured as if it had been checked.
+It now fails on a missing or empty log, and the unit tests write a log of
+their own.
+
 ## Layout: generated devices and the array
 
 - magic::gencell refuses a second device with the same parameters, because it
