@@ -30,7 +30,7 @@ Xcaspn_3 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=500 l=1 ad=145 as=145 pd=1
 
 * OUTPUT LOAD
 * Three 0.4 pF units give 1.2 pF a side in differential mode, which sets the noise
-* bandwidth of the sampled noise. A fourth unit pushes settling at ss_hot past 0.5 mV.
+* bandwidth of the sampled noise against settling (0.301 mV at ss_hot, extracted).
 Xloadd outp outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 Xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 Xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99

@@ -118,7 +118,7 @@ The first cut was read as a whole and one clean-clone CI run was repeated
 (D1 to D4); a second reviewer worked cases through the revised plan with kit
 simulations of its own (V1 to V4).
 The figures given for the fixes come from the sign-off run of the README
-(commit 7a1eb84) unless another run is named.
+(commit c18332c) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -136,16 +136,16 @@ The figures given for the fixes come from the sign-off run of the README
      - serious
      - The offset bench runs int1 alone with int2's input network as its
        load, a bench bit from standard cells and cal high, from bench
-       switches that preset cmc and the summing nodes (8 to 14 s a run in
+       switches that preset cmc and the summing nodes (8 to 11 s a run in
        the sign-off run). The input reversal has its own one-run bench. The
-       trim bench takes its 64 DC points with faster gmin stepping (15 to
+       trim bench takes its 64 DC points with faster gmin stepping (14 to
        26 s a sample). The modulator counts the 256 cycles after start-up
-       in a 74 us record and runs on KLU (8.8 to 13.1 minutes a run). The
-       two configurations run at the same time. The sign-off run took 1482 s
-       of wall time and about 129 CPU-minutes.
+       in a 74 us record and runs on KLU (10.8 to 15.4 minutes a run). The
+       two configurations run at the same time. The sign-off run took 1657 s
+       of wall time and about 143 CPU-minutes.
      - ``.ci/run`` wall time and the README's CPU table; row offset_pre;
-       *pending*: modulator_time (ff_cold over the 10-minute aim) and
-       offset_samples.
+       *pending*: ci_budget (the ff_cold modulator run, 921 s, over 15
+       minutes), modulator_time and offset_samples.
    * - D2
      - loop1 and loop2 built the feedback network from ideal capacitors and
        resistors.
@@ -199,7 +199,7 @@ The figures given for the fixes come from the sign-off run of the README
      - At the first cut's packing the revised plan needs about 45 minutes of
        wall time on 8 cores.
      - serious
-     - As D1. The sign-off run took 1482 s on 8 cores.
+     - As D1. The sign-off run took 1657 s on 8 cores.
      - ``.ci/run`` wall time; the README's CPU table.
    * - V3
      - .noise over 1 Hz to 16 kHz misses the wideband thermal noise that the

@@ -45,17 +45,19 @@ Changes in this release:
   operating point came from source stepping.
 - `scripts/cpu_table.py` tables each bench's runs and times from a run folder.
 
-One `bash .ci/run` on a clean clone of commit 7a1eb84 beside the shared folder,
-with an empty HOME (the *sign-off run*), exited 0 in 1482 s on 8 cores. The
+The *sign-off run* is one `bash .ci/run` on a clean clone of commit c18332c
+(`git clone -q . /tmp/cavsd2-ci`), which exited 0 in 1657 s on 8 cores. The
 modulator's configuration read SIGNOFF OPEN, with the rows of the model, the
 calibration FSM, its flow and the trim search open on `signoff/pending`, and
 caught both of its planted faults (ota1_long_cascode, swboot_ignores_cal).
 The drawn core's configuration read SIGNOFF PASS and caught its layout fault.
-The two ran at the same time with 7 and 1 jobs. Beside the parts still to
-build, `signoff/pending` holds the modulator's run time at ff_cold against its
-10-minute aim, the spread of the int1-alone offset bench against the
-whole-modulator deck, and OTA1's sampled noise at the 110 C crossings
-(`doc/crossings.md`), 11.31 to 11.80 uV against 11 uV.
+The two ran at the same time with 7 and 1 jobs. That clone had no shared
+folder beside it, so the lock was not compared; the run before it, on commit
+7a1eb84 beside the shared folder, passed the lock with the same figures in
+every row. Beside the parts still to build, `signoff/pending` holds the
+modulator's run time at ff_cold, the spread of the int1-alone offset bench
+against the whole-modulator deck, and OTA1's sampled noise at the 110 C
+crossings (`doc/crossings.md`), 11.31 to 11.80 uV against 11 uV.
 
 CPU time of the sign-off run, made from its run folders by `python3
 scripts/cpu_table.py build/signoff/cavsd2` and `... build/signoff/cavsd2_int1`
@@ -64,28 +66,31 @@ run with the other runs beside it.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 529 to 786 | ff_cold | 40.5 |
-| cavsd2 | trim | 80 | 15 to 26 | ss_cold_sample_34 | 25.5 |
-| cavsd2 | sampler | 4 | 214 to 246 | ss_cold | 15.2 |
-| cavsd2 | offset | 80 | 8 to 14 | tt_sample_3 | 13.7 |
-| cavsd2 | settle | 4 | 51 to 119 | ff_cold | 4.6 |
-| cavsd2 | comp | 4 | 56 to 61 | ff_cold | 3.9 |
-| cavsd2 | loop1 | 4 | 26 to 63 | ff_cold | 3.0 |
-| cavsd2 | clkgen | 4 | 15 to 17 | tt | 1.1 |
-| cavsd2 | switch_ron | 4 | 7 to 9 | tt | 0.5 |
-| cavsd2 | isolation | 1 | 15 to 15 | tt | 0.3 |
-| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.1 |
-| cavsd2 | loop1 (fault reruns) | 4 | 40 to 59 | ota1_long_cascode ff_cold | 3.4 |
+| cavsd2 | modulator | 4 | 646 to 921 | ff_cold | 48.8 |
+| cavsd2 | trim | 80 | 14 to 26 | ss_cold_sample_32 | 26.8 |
+| cavsd2 | sampler | 4 | 242 to 283 | ss_cold | 17.4 |
+| cavsd2 | offset | 80 | 8 to 11 | ss_cold_sample_34 | 12.2 |
+| cavsd2 | settle | 4 | 61 to 156 | ff_cold | 5.9 |
+| cavsd2 | comp | 4 | 59 to 66 | tt | 4.2 |
+| cavsd2 | loop1 | 4 | 33 to 66 | ff_cold | 3.2 |
+| cavsd2 | clkgen | 4 | 16 to 21 | tt | 1.2 |
+| cavsd2 | switch_ron | 4 | 7 to 9 | ff_cold | 0.5 |
+| cavsd2 | isolation | 1 | 16 to 16 | tt | 0.3 |
+| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.0 |
+| cavsd2 | loop1 (fault reruns) | 4 | 44 to 71 | ota1_long_cascode ff_cold | 3.7 |
 | cavsd2 | isolation (fault reruns) | 1 | 18 to 18 | swboot_ignores_cal tt | 0.3 |
-| cavsd2 | total | | | | 112.0 |
-| cavsd2_int1 | settle | 3 | 154 to 462 | ff_cold | 15.2 |
-| cavsd2_int1 | total | | | | 15.2 |
+| cavsd2 | total | | | | 124.6 |
+| cavsd2_int1 | settle | 3 | 121 to 586 | ff_cold | 16.8 |
+| cavsd2_int1 | total | | | | 16.8 |
 
 The extraction, DRC, LVS and layout fault of the drawn core took about 2
-minutes more (33, 41, 42 and 13 s). The whole run is about 129 CPU-minutes
-against the budget of 150, and no run took more than 15 minutes. The modulator runs took 8.8 to 9.3
-minutes except at ff_cold (13.1 minutes), against the 10-minute aim, which
-stays on `signoff/pending` as modulator_time.
+minutes more (37, 30, 38 and 15 s). The whole run is about 143 CPU-minutes
+against the budget of 150 and 1657 s of wall time against 1800. The modulator
+run at ff_cold took 921 s, over the 15 minutes that a single run may take; in
+the run of 7a1eb84 it took 787 s and the whole run about 129 CPU-minutes, so
+the load of the other runs moves it by about a sixth. This stands on
+`signoff/pending` as ci_budget. The other modulator runs took 646 to 695 s,
+over the 10-minute aim, which stays there as modulator_time.
 
 ## Block diagram
 

@@ -278,6 +278,16 @@ whose log went missing would have been measured as if it had been checked.
 It now fails on a missing or empty log, and the unit tests write a log of
 their own.
 
+## CI: the ff_cold modulator run over 15 minutes
+
+In the clean-clone run of c18332c the modulator at ff_cold took 921 s against
+the 15 minutes a single run may take, where the run of 7a1eb84 on the same
+circuit took 787 s. ff_cold costs about 40% more than tt because its time
+points take 4.2 Newton iterations against 3.3 (ngspice rusage, 12 us probes),
+and the runs beside it set the rest. The solver study above left nothing
+faster that keeps the common modes, so it is not mended yet and stands on the
+pending list.
+
 ## Layout: generated devices and the array
 
 - magic::gencell refuses a second device with the same parameters, because it
