@@ -13,9 +13,12 @@ cavsd2 settle: int1 output 100 ns after a full DAC step, against its final value
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The bench sets the bit and a full-scale input of the opposite sign in each
-* cycle, so every p2 steps int1 by 0.6 V differential. The clock stops low
-* after cycle 39, whose p2 runs about 1.6 us to its final value.
-.param period=244.140625n tclock=0.5u tstop={tclock+40*period}
+* cycle, so every p2 steps int1 by 0.6 V differential. int1 starts from the
+* preset state of the offset bench, with int1 at +preset, so its six steps
+* swing between preset - 0.6 V and preset. The clock stops low after cycle 6,
+* whose p2 runs 1.6 us to its final value.
+.param period=244.140625n tclock=50n cycles=6 tstop={tclock+cycles*period}
+.param preset=0.28 tend={tstop+1.6u}
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
@@ -48,12 +51,13 @@ rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 * INT1 WITH ITS DRIVERS, TRIM AT 32, CAL LOW
+.include $ROOT/benches/int1_preset.spice
 xclk clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd 0 cavsd2_clkgen
 xbias ibias vbp vbpc vbnc vbn vdd 0 cavsd2_bias
 xdacsw d db p1 p2 0 rp rpb rn rnb cp cpb en vdd 0 cavsd2_dacsw
 xint1 vinp vinn out1p out1n vrefp vrefn vcm vcmi
 + p1 p1b p1a p1ab p2 p2b p2a p2ab rp rpb rn rnb cp cpb en
-+ 0 0 0 0 0 vdd vbp vbpc vbnc vbn vdd 0 cavsd2_int1
++ trim0 trim1 trim2 trim3 trim4 trim5 vbp vbpc vbnc vbn vdd 0 cavsd2_int1
 
 * LOAD
 * int2 samples int1 in p1
@@ -63,20 +67,27 @@ cout2p out2p 0 20f
 cout2n out2n 0 20f
 
 .save v(vdd) v(p2) v(out1p) v(out1n)
+.tran 0.2n {tend} 0 1n
 
 .control
-tran 0.2n 11.8u 0 1n
+run
 let out1 = v(out1p)-v(out1n)
-meas tran supply_v avg v(vdd) from=0 to=0.5u
+meas tran supply_v avg v(vdd) from=0 to=40n
 let half = supply_v/2
 meas tran step_s when v(p2)=$&half rise=last
 meas tran early_v find out1 when v(p2)=$&half rise=last
 let at_s = step_s+100e-9
 meas tran late_v find out1 at=$&at_s
-meas tran final_v find out1 at=11.75e-6
+let end_s = time[length(time)-1]-50e-9
+meas tran final_v find out1 at=$&end_s
 let error_mv = abs(late_v-final_v)*1e3
 let step_mv = abs(final_v-early_v)*1e3
 echo "error_mv = $&error_mv"
 echo "step_mv = $&step_mv"
+
+* RECORD FOR THE DATASHEET
+linearize out1 v(p2)
+let p2 = v(p2)
+wrdata settle.dat out1 p2
 .endc
 .end
