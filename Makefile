@@ -40,9 +40,16 @@ pytest: setup
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Magic's generator diagnostics go to a log; a failed run prints its last lines.
+LAYOUT_LOG := build/layout/magic.log
+
 layout:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cavsd2_int1core.tcl </dev/null
+	@mkdir -p build/layout
+	@rm -f build/layout/cavsd2_int1core.gds
+	@echo "layout: Magic's output in $(LAYOUT_LOG)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/cavsd2_int1core.tcl </dev/null >$(LAYOUT_LOG) 2>&1 \
+	  && test -s build/layout/cavsd2_int1core.gds \
+	  || { echo "layout: Magic failed, last lines of $(LAYOUT_LOG):"; tail -n 20 $(LAYOUT_LOG); exit 1; }
 
 # The modulator's configuration simulates this netlist: signoff's extraction of
 # the core with each multi-finger device merged into one instance.
