@@ -18,7 +18,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	/usr/bin/python3 -m venv $(VENV)
-	$(PY) -m pip install -q numpy pytest
+	$(PY) -m pip install -q numpy pytest matplotlib
 	touch $@
 
 tools:
@@ -67,6 +67,11 @@ switch-ron: setup tools
 
 window-check: setup
 	$(PY) scripts/calibration_window.py
+
+# DATASHEET
+.PHONY: datasheet
+datasheet: setup
+	$(PY) scripts/plots.py build/signoff/cavsd2 doc/plots
 
 clean:
 	rm -rf build
