@@ -55,7 +55,7 @@ def write_bits(path, bits):
 
 # KNOWN ANSWERS
 def test_white_noise_gives_its_snr():
-    # 512 kHz band, 8184 noise bins, so the estimate scatters by about 0.05 dB
+    # 512 kHz band, 8185 noise bins, so the estimate scatters by about 0.05 dB
     band = 512e3
     band_bin = 8192
     noise_bins = band_bin - sndr.LOBE - (2 * sndr.LOBE + 1)
