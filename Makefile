@@ -14,11 +14,16 @@ CONFIG := signoff/cavsd2.toml
 all: conversion
 
 # TOOLS
-setup: $(VENV)/.done
+# The stamp names the packages, so a venv made with another list is made again.
+PACKAGES := numpy pytest matplotlib
+STAMP := $(VENV)/.done-$(subst $() ,-,$(PACKAGES))
 
-$(VENV)/.done:
+setup: $(STAMP)
+
+$(STAMP):
+	rm -rf $(VENV)
 	/usr/bin/python3 -m venv $(VENV)
-	$(PY) -m pip install -q numpy pytest matplotlib
+	$(PY) -m pip install -q $(PACKAGES)
 	touch $@
 
 tools:
