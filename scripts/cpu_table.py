@@ -1,8 +1,9 @@
 """Markdown table of the runs, seconds a run and CPU minutes of each bench in a sign-off run.
 
-A run's time is the span from its deck (run.sp) being written to the last write
-of its ngspice log (run.log), so it is the wall time of one single-threaded run
-under the load of the others. Fault reruns are counted apart.
+A run's time is the span from its deck (run.sp) or, for a command bench, its
+header (header.spice) being written to the last write of its logs (run.log,
+post.log, command.log), so it is the wall time of one single-threaded run under
+the load of the others. Fault reruns are counted apart.
 Usage: python3 scripts/cpu_table.py [RUN_FOLDER]   (default build/signoff/cavsd2)
 """
 
@@ -12,19 +13,23 @@ import os
 import sys
 
 
+STARTS = ("run.sp", "header.spice")
+LOGS = ("run.log", "post.log", "command.log")
+
+
 def run_seconds(folder):
-    deck = os.path.join(folder, "run.sp")
-    log = os.path.join(folder, "run.log")
-    if not (os.path.exists(deck) and os.path.exists(log)):
+    starts = [os.path.getmtime(path) for name in STARTS if os.path.exists(path := os.path.join(folder, name))]
+    ends = [os.path.getmtime(path) for name in LOGS if os.path.exists(path := os.path.join(folder, name))]
+    if not starts or not ends:
         return None
-    return os.path.getmtime(log) - os.path.getmtime(deck)
+    return max(ends) - min(starts)
 
 
 def runs_of(root):
     """{bench: [(seconds, run name)]} for the spec runs, and the same for the fault reruns."""
     found = {"spec": collections.defaultdict(list), "faults": collections.defaultdict(list)}
-    for deck in glob.glob(os.path.join(root, "**", "run.sp"), recursive=True):
-        folder = os.path.dirname(deck)
+    decks = [path for name in STARTS for path in glob.glob(os.path.join(root, "**", name), recursive=True)]
+    for folder in sorted({os.path.dirname(deck) for deck in decks}):
         parts = os.path.relpath(folder, root).split(os.sep)
         kind = "faults" if parts[0] == "faults" else "spec"
         if kind == "spec" and len(parts) != 3:

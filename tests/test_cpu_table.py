@@ -3,10 +3,10 @@ import os
 from scripts.cpu_table import main, runs_of, table
 
 
-def make_run(root, parts, seconds):
+def make_run(root, parts, seconds, deck="run.sp", log="run.log"):
     folder = root.joinpath(*parts)
     folder.mkdir(parents=True)
-    deck, log = folder / "run.sp", folder / "run.log"
+    deck, log = folder / deck, folder / log
     deck.write_text("* deck\n")
     log.write_text("log\n")
     os.utime(deck, (1000, 1000))
@@ -32,3 +32,14 @@ def test_run_without_log_is_left_out_and_empty_folder_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("* deck\n")
     assert main(["cpu_table", str(tmp_path)]) == 1
+
+
+def test_command_bench_and_post_time(tmp_path):
+    make_run(tmp_path, ["spec", "model", "tt"], 90, deck="header.spice", log="command.log")
+    make_run(tmp_path, ["spec", "trim", "ss_cold_sample_1"], 20)
+    post = tmp_path / "spec" / "trim" / "ss_cold_sample_1" / "post.log"
+    post.write_text("post\n")
+    os.utime(post, (1025, 1025))
+    found = runs_of(tmp_path)
+    assert found["spec"]["model"] == [(90, "tt")]
+    assert found["spec"]["trim"] == [(25, "ss_cold_sample_1")]
