@@ -9,7 +9,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIG := signoff/cavsd2.toml
 
-.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check clean
+.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check fsm flow clean
 
 all: conversion
 
@@ -67,6 +67,13 @@ switch-ron: setup tools
 
 window-check: setup
 	$(PY) scripts/calibration_window.py
+
+# CALIBRATION LOGIC
+fsm: setup
+	signoff sim $(CONFIG) fsm
+
+flow: setup
+	signoff sim $(CONFIG) flow
 
 clean:
 	rm -rf build
