@@ -9,7 +9,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIG := signoff/cavsd2.toml
 
-.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check clean
+.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check fsm flow clean
 
 all: conversion
 
@@ -84,6 +84,13 @@ window-check: setup
 .PHONY: datasheet
 datasheet: setup
 	$(PY) scripts/plots.py build/signoff/cavsd2 doc/plots
+
+# CALIBRATION LOGIC
+fsm: setup
+	signoff sim $(CONFIG) fsm
+
+flow: setup
+	signoff sim $(CONFIG) flow
 
 clean:
 	rm -rf build
