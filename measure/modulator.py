@@ -1,4 +1,4 @@
-"""Post script of the modulator bench: decimated DC value, its error, power and start-up time.
+"""Measurement of the modulator bench's record: decimated DC value, its error, power and start-up time.
 
 Reads modulator.dat, written by the deck with wrdata, from $SIGNOFF_DIR (or the
 folder given as the first argument). The counted cycles are the 256 that follow
@@ -87,26 +87,32 @@ def measure(path, counted=COUNTED):
     }
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("modulator: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
-        return 2
+def report(folder):
+    """Print the figures of the record in folder; returns the exit status and the result."""
     try:
         result = measure(os.path.join(folder, "modulator.dat"))
     except StartupError as error:
         # the record length is a lower bound, so the start-up row still fails
         print(f"modulator: {error}; start-up printed as the record length", file=sys.stderr)
         print(f"startup_us = {error.record * 1e6:.4g}")
-        return 1
+        return 1, None
     except (WaveError, ValueError) as error:
         print(f"modulator: {error}", file=sys.stderr)
-        return 1
+        return 1, None
     for name in ("dc_value", "dc_ideal", "dc_error_pct", "ones_fraction"):
         print(f"{name} = {result[name]:.6g}")
     print(f"power_mw = {result['power_mw']:.4f}")
-    print(f"startup_us = {result['startup_us']:.4g}")
-    return 0
+    print(f"startup_us = {result['startup_us']:.4g}", flush=True)
+    return 0, result
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("modulator: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    return report(folder)[0]
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
