@@ -160,9 +160,10 @@ def step_response(path):
     high = p2 > half
     rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
     falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
-    if rises.size < 2 or falls.size < 2:
-        raise BlockError(f"{path}: fewer than two p2 phases")
-    start = rises[-1] if falls[-1] > rises[-1] else rises[-2]
+    whole = [rise for rise in rises if np.any(falls > rise)]
+    if not whole:
+        raise BlockError(f"{path}: no whole p2 phase")
+    start = whole[-1]
     end = falls[falls > start][0]
     phase = slice(start, end)
     t, v = time_[phase], out1[phase]

@@ -16,7 +16,7 @@ module cavsd2_dc_tb;
 
   initial begin
     string bits_path;
-    int skip, counted, handle, code;
+    int skip, counted, handle, code, cal_level;
 
     // Set here, not in the declarations, so that Verilator cannot run an
     // initializer after these lines.
@@ -27,6 +27,7 @@ module cavsd2_dc_tb;
     if (!$value$plusargs("skip=%d", skip)) skip = 0;
     if (!$value$plusargs("counted=%d", counted)) counted = 256;
     if ($value$plusargs("trim=%d", code)) trim = code;
+    if ($value$plusargs("cal=%d", cal_level)) cal = cal_level != 0;
 
     handle = $fopen(bits_path, "w");
     if (handle == 0) $fatal(1, "dc_tb: cannot write %s", bits_path);
