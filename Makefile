@@ -9,7 +9,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIG := signoff/cavsd2.toml
 
-.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check clean
+.PHONY: all setup tools conversion test pytest layout extracted layout-png signoff pending switch-ron window-check spectrum clean
 
 all: conversion
 
@@ -67,6 +67,12 @@ switch-ron: setup tools
 
 window-check: setup
 	$(PY) scripts/calibration_window.py
+
+# MODEL SPECTRUM
+# The model bench at tt alone, then the plot of its tone record.
+spectrum: setup tools extracted
+	signoff sim $(CONFIG) model --corner tt --out build/spectrum
+	$(PY) scripts/plots.py spectrum build/spectrum/spec/model/tt doc/plots/spectrum_tt.png
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 """Command benches of the real-number model: the calibrated tone (model) and the transistor conversion beside the model (modulator)."""
 
+import os
 import re
 import subprocess
 import sys
@@ -18,7 +19,7 @@ RECORD = 65536
 TONE_BIN = 37
 TONE_AMPLITUDE = 0.3      # V differential, -6 dBFS
 SETTLE_CYCLES = 512       # after cal_done, ahead of the record
-DC_INPUT = 0.3            # V differential, the modulator deck's half-scale input
+DC_HALF = 0.15            # V a side, the modulator deck's half-scale input
 DC_COUNTED = 256
 CLOCK_START = 3e-6        # first clock edge of the modulator deck
 PERIOD = 244.140625e-9
@@ -117,7 +118,10 @@ def modulator_bench():
     folder = Path(env["SIGNOFF_DIR"])
 
     # TRANSISTORS
-    deck = write_deck(folder, "modulator.sp", "benches/modulator.sp")
+    # A run with --at vinhalf=V converts another input, for records outside CI.
+    half = float(os.environ.get("SIGNOFF_VINHALF", DC_HALF))
+    deck = write_deck(folder, "modulator.sp", "benches/modulator.sp",
+                      replacements=[(f".param vinhalf={DC_HALF}", f".param vinhalf={half}")])
     _, seconds = run_ngspice(deck, echo=PROGRESS)
     print(f"transient_seconds = {seconds:.4g}", flush=True)
     code, result = modulator.report(str(folder))
@@ -128,7 +132,7 @@ def modulator_bench():
     model_parameters(folder, env)
     skip = int(np.ceil((result["startup_us"] * 1e-6 - CLOCK_START) / PERIOD))
     executable, _ = build(folder, "cavsd2_dc_tb", DC_SOURCES)
-    run_model(executable, folder, ["+params=model_params.txt", "+bits=model_dc_bits.txt", f"+vin={DC_INPUT}",
+    run_model(executable, folder, ["+params=model_params.txt", "+bits=model_dc_bits.txt", f"+vin={2 * half}",
                                    "+trim=32", f"+skip={max(skip, 0)}", f"+counted={DC_COUNTED}"],
               "dc_tb: done")
     value = decimate(read_bits(folder / "model_dc_bits.txt", DC_COUNTED))

@@ -89,7 +89,9 @@ module cavsd2_model (
 
   // PARAMETER FILE
   function automatic bit is_space(input byte character);
-    return character == " " || character == "\t" || character == "\n" || character == "\r";
+    // Character codes, not escaped literals, because with the literals Icarus
+    // counted the newline at the end of a line as a field.
+    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
   endfunction
 
   task automatic read_params();
