@@ -1,5 +1,3 @@
-"""Command benches of the real-number model: the calibrated tone (model) and the transistor conversion beside the model (modulator)."""
-
 import os
 import re
 import subprocess
@@ -35,7 +33,7 @@ def build(folder, top, sources):
     """Verilator binary of the model and one testbench; returns its path and the build seconds.
 
     Verilator at -O0 built and ran the 90,000-cycle tone in less time than Icarus
-    ran it (model notes), so both benches use it.
+    ran it (Real-number model, section Simulator), so both benches use it.
     """
     missing = [source for source in sources if not (ROOT / source).is_file()]
     if missing:

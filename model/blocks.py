@@ -1,5 +1,3 @@
-"""Block simulations behind the model's parameters, shared by the model and modulator benches."""
-
 import os
 import re
 import subprocess
@@ -92,20 +90,6 @@ def run_ngspice(deck, echo=None):
         detail = bad[0] if bad else f"exit status {code}"
         raise BlockError(f"{deck}: ngspice failed ({detail}); log {log_path}")
     return text, seconds
-
-
-def printed(text, name, source):
-    """The last value that a run printed as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-    if not found:
-        raise BlockError(f"{source}: no '{name} = ' line")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BlockError(f"{source}: {name} reads '{found[-1]}'") from None
-    if not np.isfinite(value):
-        raise BlockError(f"{source}: {name} is not finite")
-    return value
 
 
 # MEASUREMENTS
@@ -271,7 +255,7 @@ def parameters(blocks, temperature_c, seed=1):
 def figures(blocks):
     """Block figures as printed lines."""
     ota1_, ota2_, step, trim_ = blocks["ota1"], blocks["ota2"], blocks["step"], blocks["trim"]
-    corner = ota1_["white"] ** 2 and ota1_["flicker"] / ota1_["white"] ** 2
+    corner = ota1_["flicker"] / ota1_["white"] ** 2 if ota1_["white"] > 0 else 0.0
     values = [
         ("ota1_a0_db", 20 * np.log10(ota1_["a0"])), ("ota1_swing_v", ota1_["swing"]),
         ("ota2_a0_db", 20 * np.log10(ota2_["a0"])), ("ota2_swing_v", ota2_["swing"]),

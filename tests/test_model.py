@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.bench import DC_SOURCES, BenchError, build, read_bits, run_model
-from model.blocks import BlockError, flicker_fit, gain_table, parameters, printed, step_response
+from model.blocks import BlockError, flicker_fit, gain_table, parameters, step_response, write_deck
 
 pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="needs verilator")
 
@@ -144,15 +144,6 @@ def test_step_response_missing_fails(tmp_path):
         step_response(tmp_path / "nowhere.dat")
 
 
-def test_printed_takes_the_last_value_and_needs_one():
-    text = "a0_db = 60\nother = 1\na0_db = 65.5\n"
-    assert printed(text, "a0_db", "log") == 65.5
-    with pytest.raises(BlockError):
-        printed(text, "white_nv", "log")
-    with pytest.raises(BlockError):
-        printed("white_nv = nan\n", "white_nv", "log")
-
-
 def test_parameters_carry_every_block_figure():
     levels = np.array([-1.0, 0.0, 1.0])
     blocks = {
@@ -167,3 +158,20 @@ def test_parameters_carry_every_block_figure():
     assert "ota2_gain 0.000000 1.500000e+03" in lines
     assert "offset 63 2.200000e-02" in lines
     assert sum(line.startswith("offset ") for line in lines) == 64
+
+
+def test_deck_takes_header_netlist_and_fails_on_a_missing_line(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_TEMP", "PDK_ROOT", "SPICE_USERINIT_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    deck = write_deck(tmp_path / "ota2", "ota2.sp", "benches/loop2.sp", control=["echo added"])
+    lines = deck.read_text().splitlines()
+    assert lines[0].startswith("loop2:")
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert lines.index("echo added") < lines.index(".endc")
+    with pytest.raises(BlockError):
+        write_deck(tmp_path / "ota2", "ota2.sp", "benches/loop2.sp", replacements=[("Rmissing a b 1", "")])
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(BlockError):
+        write_deck(tmp_path / "ota2", "ota2.sp", "benches/loop2.sp")
