@@ -120,23 +120,67 @@ format, so the fields are counted before each line is scanned.
 
 ## Results
 
-| Corner | sndr_db | ota1_a0_db | white_nv | nbw_mhz | flicker corner (Hz) | ota1_tau_ns | slew (V/us) | offset_mv | final_code | Bench seconds |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 81.28 | 65.75 | 22.67 | 23.47 | 7402 | 8.79 | 26.1 | 0.409 | 31 | 89 |
-| ss_hot | 80.02 | 66.1 | 26.11 | 19.39 | 5614 | 10.67 | 28.4 | 0.425 | 31 | 94 |
+| Corner | sndr_db | ota1_a0_db | ota2_a0_db | white_nv | nbw_mhz | flicker corner (Hz) | ota1_tau_ns | slew (V/us) | offset_mv | final_code | Bench seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 81.28 | 65.75 | 63.78 | 22.67 | 23.47 | 7402 | 8.79 | 26.1 | 0.409 | 31 | 97 |
+| ss_hot | 80.02 | 66.10 | 64.21 | 26.11 | 19.39 | 5614 | 10.67 | 28.4 | 0.425 | 31 | 95 |
+| ss_cold | 82.29 | 65.68 | 63.72 | 17.55 | 25.29 | 10030 | 8.71 | 21.8 | 0.368 | 32 | 148 |
+| ff_cold | 81.80 | 65.38 | 63.21 | 18.54 | 30.10 | 10160 | 6.95 | 30.7 | 0.363 | 32 | 240 |
 
 Each row is one run of `signoff sim signoff/cavsd2.toml model --corner CORNER` on
-commit bc7d300, with a stand-in calibration FSM in place of `rtl/cavsd2_cal.sv`
-and a stand-in SNDR script in place of `measure.sndr`. The block simulations
-took 36, 6, 19 and 17 s at tt (OTA1, OTA2, int1 step, trim) and the model about
-10 s.
+commit 66741d4, with `rtl/cavsd2_cal.sv` and `measure/sndr.py` taken from their
+own branches (commits 2087deb and e168b79), which were not merged yet. The
+calibration took 24,802 cycles from the start pulse at every corner, and the
+tone read -6.03 dBFS. The seconds are wall time on the shared machine with one
+other simulation beside each run.
+
+| Block simulation | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| OTA1 (loop1 deck) | 35 s | 33 s | 52 s | 67 s |
+| OTA2 (loop2 deck with sweep) | 6 s | 12 s | 34 s | 19 s |
+| int1 step | 22 s | 19 s | 27 s | 31 s |
+| trim | 23 s | 20 s | 24 s | 111 s |
+| Verilator build and tone | 12 s | 10 s | 11 s | 13 s |
+
+The trim deck at ff_cold took 111 s in this run against 20 to 24 s at the other
+corners. We have not found the reason, so the model bench at ff_cold stays over
+the aim of 3 minutes a corner.
+
+### Model against transistors
+
+The modulator bench at tt gave these figures for the half-scale input and for
+0.3127 of full scale, an input off the limit cycle. The second run is a record
+made outside CI.
+
+| Input | Command | Transistors | Model | model_gap_pct |
+|---|---|---|---|---|
+| 0.5 FS | `bash make.sh conversion` on commit f50dce6 | 0.5 | 0.500488 | 0.04883 |
+| 0.3127 FS | `signoff sim signoff/cavsd2.toml modulator --corner tt --at vinhalf=0.09381` on commit baa5cff | 0.313232 | 0.313232 | 0 |
+
+The gap at half scale (0.049% of full scale) is of the size of the offset at
+trim 32 that the model adds, 0.409 mV or 0.068% of full scale. Half scale is a
+limit cycle of the loop, and the transistors read exactly 0.5 there. The
+transistor transient took 687 and 691 s and the block simulations about 90 s.
 
 ## Planted fault
 
 `tests/faults/ota1_narrow_cascode.patch` narrows OTA1's NMOS cascodes from 400 to
-40 um in the schematic and the layout. With it the model bench at ss_hot read
-ota1_a0_db = 37.66, white_nv = 53.71, nbw_mhz = 7.09 and sndr_db = 74.14, against
-80.02 dB without it.
+40 um in the schematic and in the layout table, so its fault entry rebuilds the
+extracted core first. We ran the model bench at ss_hot on a clone of commit
+66741d4 with the patch applied and `make extracted` run:
+
+| Figure | Without the patch | With the patch |
+|---|---|---|
+| ota1_a0_db | 66.10 | 37.66 |
+| white_nv | 26.11 | 53.71 |
+| nbw_mhz | 19.39 | 7.09 |
+| flicker corner (Hz) | 5614 | 50360 |
+| sndr_db | 80.02 | 74.14 |
+
+A loss of 20 dB of OTA1 gain alone does not fail the row. With the gain table
+of the ss_hot run divided by 10 the model read 80.43 dB, and divided by 30 it
+read 76.20 dB. The narrow cascodes fail it through their noise and gain
+together.
 
 ## Limits of the model
 
