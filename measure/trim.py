@@ -1,8 +1,10 @@
-"""Post script of the trim bench: int1's offset at code 32 and its 64-code trim transfer from one ngspice run.
+"""Post script of the trim bench: int1's offset at code 32, its 64-code trim transfer and the calibration on it.
 
 The deck benches/trim.sp takes the drift offset at code 32 as the offset bench
 does, then a DC point at every code on the same instances. The offset at code
-c is the drift offset plus the DC offset at c less the DC offset at 32.
+c is the drift offset plus the DC offset at c less the DC offset at 32. The
+calibration FSM then runs on the model with that table as its offset, and the
+residual is the table's value at the code where the search ends.
 """
 
 import os
@@ -10,6 +12,7 @@ import sys
 
 import numpy as np
 
+from measure.calsearch import SearchError, run_search, write_params
 from measure.offset import offset
 from measure.waves import WaveError
 
@@ -108,6 +111,30 @@ def write_table(path, table):
             handle.write(f"{code} {value * 1e3:.5f}\n")
 
 
+def calibrate(table, folder):
+    """Final code, residual and cycles of the calibration FSM on the model with this table."""
+    params = os.path.join(folder, "calibration_params.txt")
+    write_params(params, table)
+    result = run_search(params, os.path.join(folder, "calibration"))
+    table_mv = np.asarray(table, dtype=float) * 1e3
+    residual = table_mv[result["final_code"]]
+    step = abs(table_mv[-1] - table_mv[0]) / (CODES - 1)
+    return {
+        "final_code": result["final_code"],
+        "residual_mv": residual,
+        "residual_steps": abs(residual) / step,
+        "cal_cycles": result["cycles"],
+    }
+
+
+def write_calibration(path, values):
+    with open(path, "w") as handle:
+        handle.write(f"final_code {values['final_code']}\n")
+        handle.write(f"residual_mv {values['residual_mv']:.5f}\n")
+        handle.write(f"residual_steps {values['residual_steps']:.5f}\n")
+        handle.write(f"cal_cycles {values['cal_cycles']}\n")
+
+
 def measure(folder):
     check_log(os.path.join(folder, "run.log"))
     drift = offset(os.path.join(folder, "offset.dat"))
@@ -115,11 +142,18 @@ def measure(folder):
     check_points(out1, outcm)
     table = transfer(drift, dc_offsets)
     write_table(os.path.join(folder, "trim_table.txt"), table)
-    return figures(table)
+    values = figures(table)
+    calibration = calibrate(table, folder)
+    write_calibration(os.path.join(folder, "calibration.txt"), calibration)
+    return values | calibration
+
+
+COUNTS = ("worst_code", "final_code", "cal_cycles")
 
 
 def report(values):
-    lines = [f"{name} = {value:.4f}" for name, value in values.items() if name != "worst_code"]
+    lines = [f"{name} = {value:.4f}" for name, value in values.items() if name not in COUNTS]
+    lines += [f"{name} = {values[name]}" for name in ("final_code", "cal_cycles") if name in values]
     low, high = values["range_low_mv"], values["range_high_mv"]
     if values["range_margin_mv"] < 0:
         lines.append(f"offset {values['offset_mv']:+.3f} mV lies outside the trim range, "
@@ -136,7 +170,7 @@ def main(argv):
         return 2
     try:
         values = measure(folder)
-    except (WaveError, ValueError, OSError) as error:
+    except (WaveError, SearchError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(report(values))

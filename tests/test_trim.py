@@ -133,6 +133,39 @@ def test_folder_end_to_end(tmp_path, capsys):
     assert table[63, 1] == pytest.approx(2.1 + 31 * 0.7)
 
 
+@pytest.mark.parametrize("drift, code, residual", [(0.0020, 29, -0.1), (-0.0015, 34, -0.1), (0.0003, 32, 0.3)])
+def test_calibration_on_the_model(tmp_path, capsys, drift, code, residual):
+    # the search keeps a trial bit while the offset is at most 0.38 mV, so it ends
+    # on the highest code at or under that threshold of this rising transfer
+    write_log(tmp_path)
+    write_drift(tmp_path / "offset.dat", drift)
+    write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    assert main(["trim", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert f"final_code = {code}" in printed
+    assert "cal_cycles = 24800" in printed
+    lines = dict(line.split() for line in (tmp_path / "calibration.txt").read_text().splitlines())
+    assert int(lines["final_code"]) == code
+    assert float(lines["residual_mv"]) == pytest.approx(residual, abs=1e-5)
+    assert float(lines["residual_steps"]) == pytest.approx(abs(residual) / 0.7, abs=1e-5)
+
+
+def test_failed_calibration_fails_the_run(tmp_path, capsys, monkeypatch):
+    import measure.trim
+    from measure.calsearch import SearchError
+
+    def no_search(params, folder):
+        raise SearchError("missing source model/cavsd2_model.sv")
+
+    monkeypatch.setattr(measure.trim, "run_search", no_search)
+    write_log(tmp_path)
+    write_drift(tmp_path / "offset.dat", 0.001)
+    write_points(tmp_path / "trim.dat", linear(0.7e-3))
+    assert main(["trim", str(tmp_path)]) == 1
+    assert "missing source" in capsys.readouterr().err
+    assert not (tmp_path / "calibration.txt").exists()
+
+
 def test_folder_with_railed_point(tmp_path, capsys):
     write_log(tmp_path)
     write_drift(tmp_path / "offset.dat", 0.0)
