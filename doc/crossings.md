@@ -67,6 +67,127 @@ at 110 C and at tt rather than at ss_cold, so the swboot_ron row now holds at
 every corner. The stress of 1.98 V at 1.98 V is the switch's header, whose
 gate-source voltage is the supply.
 
+## OTA1 noise at the hot crossings
+
+We made three attempts to bring OTA1's sampled noise under 11 uV at the three
+110 C crossings. None of them is adopted, and OTA1 and its layout stay as they
+are in this release.
+
+### Where the noise comes from
+
+A .noise run of the loop1 deck at ff_hot_high (commit 3b3fd3a), with ngspice's
+per-device summary at 3 MHz, splits the output noise power of the p2
+configuration as follows:
+
+| Devices | Share of noise power |
+|---|---|
+| Folding sinks | 75.1% |
+| Top sources | 12.4% |
+| Input pair | 10.3% |
+| Trim DAC | 1.6% |
+| All others | 0.6% |
+
+At that operating point the two sinks of a side have 2.27 mS of gm against
+0.72 mS for the pair's side, and the model gives them about 2.3 times the
+pair's current noise per unit of gm. Their gm/I can only fall with a higher
+overdrive, that is, another density at the same cmc. Because cmc settles at
+outcm - vcm + vbn, and vbn also sets int2's output common mode through CMFB2,
+that would move the common mode of int1 or of int2. We therefore kept every
+density (so vbp, vbpc, vbnc and cmc stay where they are) and changed only the
+currents and the load:
+
+| Attempt | Change |
+|---|---|
+| 1 | A second 0.4 pF MIM across the outputs (Xloadd2), 2.0 pF a side in differential mode against 1.2 pF |
+| 2 | The folded branch at three quarters of its current: top sources 245/3, PMOS cascodes 4 x 375/1, NMOS cascodes 300/1, folding sinks 2 x 572/3 |
+| 3 | Attempts 1 and 2 together |
+
+### Results
+
+Each attempt was run on commit 3b3fd3a with its own OTA1 by
+
+    CROSSINGS_JOBS=2 bash scripts/crossings.sh loop1
+    signoff sim signoff/cavsd2.toml loop1 --corner tt,ss_hot,ss_cold,ff_cold -j 2
+    signoff sim signoff/cavsd2.toml settle --schematic -j 2
+
+and the reference is the same commands on the unchanged OTA1.
+
+| Crossing | Attempt | Sampled noise (uV) | White density (nV/rtHz) | Noise bandwidth (MHz) |
+|---|---|---|---|---|
+| ff_hot_low | reference | 11.67 | 28.45 | 21.53 |
+| ff_hot_low | 1 | 10.74 | 28.45 | 18.24 |
+| ff_hot_low | 2 | 11.28 | 26.57 | 23.08 |
+| ff_hot_low | 3 | 10.32 | 26.57 | 19.32 |
+| ff_hot_high | reference | 11.80 | 28.20 | 22.43 |
+| ff_hot_high | 1 | 10.84 | 28.20 | 18.92 |
+| ff_hot_high | 2 | 11.39 | 26.33 | 23.97 |
+| ff_hot_high | 3 | 10.40 | 26.33 | 19.99 |
+| ss_rc_low | reference | 11.31 | 27.67 | 21.37 |
+| ss_rc_low | 1 | 10.44 | 27.67 | 18.21 |
+| ss_rc_low | 2 | 10.97 | 25.83 | 23.07 |
+| ss_rc_low | 3 | 10.06 | 25.83 | 19.41 |
+
+| Corner | Attempt | pm_ota1 (deg) | pm_cmfb1 (deg) | ota1_swing (V) | ota1_noise (uV) | i_ota1_ua |
+|---|---|---|---|---|---|---|
+| tt | reference | 70.40 | 84.88 | 0.5237 | 9.707 | 233.9 |
+| tt | 1 | 72.78 | 84.88 | 0.5237 | 8.906 | 233.9 |
+| tt | 2 | 67.49 | 82.20 | 0.5219 | 9.357 | 200.7 |
+| tt | 3 | 70.25 | 82.20 | 0.5219 | 8.536 | 200.7 |
+| ss_hot | reference | 72.08 | 82.83 | 0.4575 | 10.161 | 238.5 |
+| ss_hot | 1 | 74.17 | 82.83 | 0.4575 | 9.311 | 238.5 |
+| ss_hot | 2 | 69.29 | 80.44 | 0.4469 | 9.784 | 204.3 |
+| ss_hot | 3 | 71.78 | 80.44 | 0.4469 | 8.916 | 204.3 |
+| ss_cold | reference | 72.58 | 80.77 | 0.5373 | 7.801 | 224.1 |
+| ss_cold | 1 | 74.74 | 80.77 | 0.5373 | 7.143 | 224.1 |
+| ss_cold | 2 | 69.65 | 78.09 | 0.5389 | 7.508 | 192.5 |
+| ss_cold | 3 | 72.26 | 78.09 | 0.5389 | 6.837 | 192.5 |
+| ff_cold | reference | 67.96 | 86.85 | 0.5603 | 8.989 | 228.9 |
+| ff_cold | 1 | 70.58 | 86.85 | 0.5603 | 8.253 | 228.9 |
+| ff_cold | 2 | 64.82 | 83.84 | 0.5588 | 8.683 | 197.0 |
+| ff_cold | 3 | 67.84 | 83.84 | 0.5588 | 7.924 | 197.0 |
+
+Settling error 100 ns after a full DAC step (mV). The schematic columns use
+the schematic core. The extracted column is `signoff sim signoff/cavsd2.toml
+settle --corner ss_hot`, for attempt 3 on a copy of the tree whose layout
+script carries the attempt.
+
+| Attempt | tt | ss_hot | ss_cold | ff_cold | ss_hot, extracted |
+|---|---|---|---|---|---|
+| reference | 0.0108 | 0.1175 | 0.0086 | 0.0007 | 0.2964 |
+| 1 | 0.1466 | 1.3684 | 0.2374 | 0.0009 | not run |
+| 2 | 0.0066 | 0.1007 | 0.0176 | 0.0023 | not run |
+| 3 | 0.0405 | 0.2452 | 0.0346 | 0.0011 | 0.9015 |
+
+### Outcome
+
+- Attempt 1 brings the noise under the limit at every crossing, but the
+  schematic core then misses the settle row at ss_hot (1.37 mV).
+- Attempt 2 lowers the white density by 6.6%, but the phase margin falls by
+  about 3 degrees (the folding nodes' pole moves down with the cascodes'
+  current), which widens the noise bandwidth by 7 to 8%. The noise stays
+  over the limit at ff_hot_low and ff_hot_high.
+- Attempt 3 meets the noise limit at all three crossings with 0.6 uV to spare,
+  keeps pm_ota1 at 67.84 degrees or more and takes 32 to 34 uA off OTA1.
+  Its ota1_swing reads 0.4469 V at ss_hot and ss_rc_low, so it is not adopted.
+
+The low reading of attempts 2 and 3 comes from the swing bench's DC sweep, not
+from the amplifier. We ran the ss_hot deck of attempt 3 again with reltol=1e-6
+and vntol=1e-10 in place of 1e-5 and 1e-9. It reads 0.4595 V on both sides
+(the reference deck reads 0.4579 V that way). Against that run, the point of
+the sweep at -0.929 V of differential output has its differential input 5.6 uV
+off, close to reltol times the 0.45 V summing nodes, where the median point is
+0.5 uV off. The gain taken from that point dips under half of A0 one step
+early on the low side. Before ota1_swing can judge a change of this size, the
+sweep needs the tighter tolerance.
+
+Attempt 3 also went into a copy of the layout script (sink {1144 3 48}, casn
+{300 1 16}, top {245 3 16}, casp {1500 1 76} and a fourth load MIM, xloadd2,
+beside xloadd). `make layout extracted` and `signoff run
+signoff/cavsd2_int1.toml --only drc,lvs` passed DRC and LVS, and the core
+grows from 108,930 to 109,120 um2 (Magic's cell size). On the extracted core, settle at ss_hot reads 0.90 mV against
+0.30 mV, which leaves 0.1 mV of margin, so the extra load is about as much as
+the settle row allows.
+
 ## Mismatch
 
 Eight fixed-seed samples, with the scratch rows of `scripts/crossings.sh`

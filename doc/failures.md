@@ -337,3 +337,30 @@ sweep now skips the direct attempt and lowers gmin by 100 a step, which took
 the nominal ss_cold sweep from 26,900 to 14,900 iterations on KLU and kept
 every code of the nominal sweeps at ss_hot and ss_cold within 0.4 uV of the
 sweep before.
+
+## OTA1 noise, attempt 1: more load missed settle
+
+A second 0.4 pF MIM across OTA1's outputs brought the sampled noise at the
+110 C crossings to 10.44 to 10.84 uV, but the schematic core's settle row read
+1.37 mV at ss_hot against 0.12 mV before. In that run's record the error fell
+by 2.5 times from 100 to 110 ns after the step, against 4.5 times before, a
+time constant of 11 ns against 6.7 ns. That is more than the added capacitance
+accounts for, and we have not found the cause. The load was taken out again.
+
+## OTA1 noise, attempt 2: less branch current kept the noise
+
+The folded branch at three quarters of its current (top sources, cascodes and
+sinks scaled at their densities) lowered the white density by 6.6% at the hot
+crossings. The phase margin fell by about 3 degrees and the noise bandwidth
+grew by 7 to 8%, so the noise stayed at 10.97 to 11.39 uV. The sizes were put
+back.
+
+## OTA1 noise, attempt 3: the swing sweep read low
+
+Attempts 1 and 2 together met the noise limit at the hot crossings (10.06 to
+10.40 uV) and every other loop1 and settle row, but ota1_swing read 0.4469 V
+at ss_hot. One point of loop1's DC sweep had its differential input 5.6 uV
+off the same point solved with reltol=1e-6, and the derived gain crossed half
+of A0 one step early. At the tighter tolerance the same deck read 0.4595 V. As
+the row reads missed, the sizes were put back. The extracted core also left
+only 0.1 mV of settle margin at ss_hot (0.90 mV).
