@@ -177,16 +177,21 @@ and vntol=1e-10 in place of 1e-5 and 1e-9. It reads 0.4595 V on both sides
 the sweep at -0.929 V of differential output has its differential input 5.6 uV
 off, close to reltol times the 0.45 V summing nodes, where the median point is
 0.5 uV off. The gain taken from that point dips under half of A0 one step
-early on the low side. Before ota1_swing can judge a change of this size, the
-sweep needs the tighter tolerance.
+early on the low side. At the tighter tolerance, attempt 3 reads 0.5219,
+0.4595, 0.5394 and 0.5582 V at tt, ss_hot, ss_cold and ff_cold, and 0.4595 to
+0.4814 V at the hot crossings. Before ota1_swing can judge a change of this
+size, the sweep needs the tighter tolerance.
 
 Attempt 3 also went into a copy of the layout script (sink {1144 3 48}, casn
 {300 1 16}, top {245 3 16}, casp {1500 1 76} and a fourth load MIM, xloadd2,
 beside xloadd). `make layout extracted` and `signoff run
 signoff/cavsd2_int1.toml --only drc,lvs` passed DRC and LVS, and the core
-grows from 108,930 to 109,120 um2 (Magic's cell size). On the extracted core, settle at ss_hot reads 0.90 mV against
-0.30 mV, which leaves 0.1 mV of margin, so the extra load is about as much as
-the settle row allows.
+grows from 108,930 to 109,120 um2 (Magic's cell size). On the extracted core,
+settle at ss_hot reads 0.90 mV against 0.30 mV, which leaves 0.1 mV of margin,
+so the extra load is about as much as the settle row allows. With the NMOS
+cascodes 10 um long (the ota1_long_cascode fault), loop1 at tt reads 24.68
+degrees of phase margin on attempt 3's OTA1 against 19.84 degrees on the
+current one, so pm_ota1 catches the fault either way.
 
 ## Mismatch
 
