@@ -320,9 +320,10 @@ wrdata loop1_noise_p2.dat inoise_spectrum
 
 * SWING, P2 CONFIGURATION
 * The input is the difference of two nodes near 0.45 V at 1/A0 of the output, so
-* the tolerance is tightened for its derivative.
+* the tolerance is tightened for its derivative. At reltol 1e-5 single points of
+* vid lay up to 5.6 uV off, enough to put the half-gain point one step early.
 alter vdp2 acmag = 0
-option reltol=1e-5 vntol=1e-9
+option reltol=1e-6 vntol=1e-10
 dc voffset -1.2 1.2 0.03
 let vid = v(gp2) - v(gn2)
 let vod = v(outp2) - v(outn2)

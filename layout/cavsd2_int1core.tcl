@@ -8,10 +8,10 @@ cellname rename (UNNAMED) cavsd2_int1core
 array set ota {
     tail {296 2 16}
     pair {560 1 28}
-    sink {1280 3 48}
-    casn {400 1 16}
-    top  {326 3 16}
-    casp {2000 1 76}
+    sink {1144 3 48}
+    casn {300 1 16}
+    top  {245 3 16}
+    casp {1500 1 76}
 }
 set tgate_n {16 0.15}
 set tgate_p {16 0.35}
@@ -448,6 +448,7 @@ lappend rows [list C3 C2 [list \
     [plain xcaspp p $ota(casp) outp vbpc topp vdd {outp n vbpc s topp s body s}] \
     [plain xcaspn p $ota(casp) outn vbpc topn vdd {outn n vbpc s topn s body s}] \
     [mim xloadd {*}$load_cap outp outn {top s bottom s}] \
+    [mim xloadd2 {*}$load_cap outp outn {top s bottom s}] \
     [mim xloadp {*}$load_cap outp vss {top s bottom s}] \
     [mim xloadn {*}$load_cap outn vss {top s bottom s}] \
 ]]

@@ -70,8 +70,8 @@ gate-source voltage is the supply.
 ## OTA1 noise at the hot crossings
 
 We made three attempts to bring OTA1's sampled noise under 11 uV at the three
-110 C crossings. None of them is adopted, and OTA1 and its layout stay as they
-are in this release.
+110 C crossings. The third holds and is the OTA1 of this release, drawn into
+the core, once loop1's swing sweep runs at a tighter tolerance (see Outcome).
 
 ### Where the noise comes from
 
@@ -168,7 +168,8 @@ script carries the attempt.
   over the limit at ff_hot_low and ff_hot_high.
 - Attempt 3 meets the noise limit at all three crossings with 0.6 uV to spare,
   keeps pm_ota1 at 67.84 degrees or more and takes 32 to 34 uA off OTA1.
-  Its ota1_swing reads 0.4469 V at ss_hot and ss_rc_low, so it is not adopted.
+  Its ota1_swing read 0.4469 V at ss_hot and ss_rc_low with the sweep as it
+  was, which the tighter sweep below shows to be a numerical error.
 
 The low reading of attempts 2 and 3 comes from the swing bench's DC sweep, not
 from the amplifier. We ran the ss_hot deck of attempt 3 again with reltol=1e-6
@@ -191,7 +192,22 @@ settle at ss_hot reads 0.90 mV against 0.30 mV, which leaves 0.1 mV of margin,
 so the extra load is about as much as the settle row allows. With the NMOS
 cascodes 10 um long (the ota1_long_cascode fault), loop1 at tt reads 24.68
 degrees of phase margin on attempt 3's OTA1 against 19.84 degrees on the
-current one, so pm_ota1 catches the fault either way.
+previous one, so pm_ota1 catches the fault either way.
+
+Attempt 3 is adopted. loop1's swing sweep now runs at reltol=1e-6 and
+vntol=1e-10, and the layout script carries the attempt's sizes and xloadd2.
+On the adopted tree, `signoff run signoff/cavsd2_int1.toml --only drc,lvs`
+passed, and
+
+    signoff sim signoff/cavsd2.toml loop1 -j 4
+    signoff sim signoff/cavsd2.toml settle -j 3
+    signoff sim signoff/cavsd2.toml model --corner ss_hot
+
+read ota1_swing 0.5219, 0.4592, 0.5389 and 0.5588 V, pm_ota1 67.84 degrees or
+more, ota1_noise 6.84 to 8.92 uV at the four locked corners, settle on the
+extracted core 0.0219, 0.9015, 0.0524 and 0.0067 mV at tt, ss_hot, ss_cold and
+ff_cold, and sndr 80.62 dB on the model at ss_hot (80.02 dB with the previous
+OTA1). The sign-off run of the README gives every row of this release.
 
 ## Mismatch
 

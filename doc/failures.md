@@ -361,6 +361,7 @@ Attempts 1 and 2 together met the noise limit at the hot crossings (10.06 to
 10.40 uV) and every other loop1 and settle row, but ota1_swing read 0.4469 V
 at ss_hot. One point of loop1's DC sweep had its differential input 5.6 uV
 off the same point solved with reltol=1e-6, and the derived gain crossed half
-of A0 one step early. At the tighter tolerance the same deck read 0.4595 V. As
-the row reads missed, the sizes were put back. The extracted core also left
-only 0.1 mV of settle margin at ss_hot (0.90 mV).
+of A0 one step early. At the tighter tolerance the same deck read 0.4595 V.
+loop1's swing sweep now runs at reltol=1e-6 and vntol=1e-10, and the attempt
+is the OTA1 of this release. Its extracted core leaves 0.1 mV of settle margin
+at ss_hot (0.90 mV against 1 mV).
