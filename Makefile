@@ -27,10 +27,11 @@ $(STAMP):
 	touch $@
 
 tools:
-	@for tool in ngspice signoff patch magic klayout; do \
+	@for tool in ngspice signoff patch magic klayout iverilog vvp verilator yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: FLOW_HOME=$(FLOW_HOME) has no Makefile"; exit 1; }
 
 # MAIN JOB
 conversion: setup tools extracted
@@ -39,7 +40,7 @@ conversion: setup tools extracted
 # TESTS
 test: pytest layout signoff pending
 
-pytest: setup
+pytest: setup tools
 	$(PY) -m pytest -q tests
 
 # LAYOUT

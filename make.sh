@@ -20,4 +20,5 @@ fi
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=${PDK:-sky130A}
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 exec make "$@"
