@@ -209,6 +209,21 @@ extracted core 0.0219, 0.9015, 0.0524 and 0.0067 mV at tt, ss_hot, ss_cold and
 ff_cold, and sndr 80.62 dB on the model at ss_hot (80.02 dB with the previous
 OTA1). The sign-off run of the README gives every row of this release.
 
+### Model at the worst crossing
+
+The model bench and loop1 were run once at ff, 110 C and 1.98 V (ff_hot_high,
+the locked ff_cold with the temperature moved, as `scripts/crossings.sh` runs
+it) on the adopted OTA1:
+
+    signoff sim signoff/cavsd2.toml model loop1 --corner ff_cold --at temp=110 -j 2
+
+| Crossing | ota1_noise (uV) | White density (nV/rtHz) | Noise bandwidth (MHz) | sndr on the model (dB) |
+|---|---|---|---|---|
+| ff_hot_high | 10.40 | 26.33 | 19.99 | 80.55 |
+
+The model took OTA1's A0 of 66.82 dB, a slew rate of 22.7 V/us and a settling
+time constant of 9.47 ns from the same run, and calibrated to code 31.
+
 ## Mismatch
 
 Eight fixed-seed samples, with the scratch rows of `scripts/crossings.sh`
