@@ -10,87 +10,51 @@ one-time offset calibration, from 1.62 to 1.98 V and -40 to 110 C, at most
 
 Every analog block is transistors (sky130_fd_pr devices, cap_mim_m3_1
 capacitors), the whole modulator converts in ngspice, and the core of the first
-integrator is drawn and extracted. The real-number model, the calibration FSM,
-its flow and the datasheet are not built yet; they stand on `signoff/pending`.
+integrator is drawn and extracted. A SystemVerilog real-number model of the
+whole loop takes its parameters from block simulations at each corner and
+gives the SNDR, and a calibration FSM on sky130_fd_sc_hd searches the offset
+trim on that model with the trim transfer measured on the transistors. The
+datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 ## State of this release
 
-The first integrator's core (cavsd2_int1core: both bootstrapped switches, the
-cal, DAC and right-plate switches, the Cs1/Ci1 array, OTA1 and CMFB1) is drawn
-by one Magic script, `layout/cavsd2_int1core.tcl` (`make layout`), and passes
-DRC, LVS and extraction in `signoff/cavsd2_int1.toml`. Every bench that
-instantiates int1 in `signoff/cavsd2.toml` simulates the extracted core, with
-each multi-finger device merged into one instance by `layout/merge.py` (`make
-extracted`). The trim DAC stays schematic. The picture is made by `make
-layout-png`.
-
-![drawn core of the first integrator](doc/int1core_layout.png)
+RESULTS_STATE
 
 Changes in this release:
 
-- OTA1 is redesigned for output swing and sampled noise: a 2 x 280/1 pair a
-  side, folding sinks of 2 x 640/3, PMOS cascodes of 4 x 500/1 and three
-  0.4 pF MIM output loads, with the bias and OTA2's sinks and cascodes at the
-  same densities. It holds its gain above A0/2 over 0.4575 V a side at ss_hot
-  (ota1_swing) and samples 10.16 uV in band there (ota1_noise), and it is
-  drawn into the core (109,000 um2).
-- CMFB1's refresh capacitors are 0.4 pF, so int1's common mode settles by
-  8.0 to 8.7 us over the corners with the larger sinks.
-- The modulator bench runs on KLU and counts the 256 cycles after start-up in
-  a 74 us record. It also checks each counted bit against the DAC drive in
-  the following p2, which catches a latch upset that a coarser step produced
-  in simulation.
-- The offset, isolation and trim benches run on KLU, and the trim bench's
-  64-code DC sweep steps gmin faster. The trim post script fails a run whose
-  operating point came from source stepping.
-- `scripts/cpu_table.py` tables each bench's runs and times from a run folder.
-
-The *sign-off run* is one `bash .ci/run` on a clean clone of commit c18332c
-(`git clone -q . /tmp/cavsd2-ci`), which exited 0 in 1657 s on 8 cores. The
-modulator's configuration read SIGNOFF OPEN, with the rows of the model, the
-calibration FSM, its flow and the trim search open on `signoff/pending`, and
-caught both of its planted faults (ota1_long_cascode, swboot_ignores_cal).
-The drawn core's configuration read SIGNOFF PASS and caught its layout fault.
-The two ran at the same time with 7 and 1 jobs. That clone had no shared
-folder beside it, so the lock was not compared; the run before it, on commit
-7a1eb84 beside the shared folder, passed the lock with the same figures in
-every row. Beside the parts still to build, `signoff/pending` holds the
-modulator's run time at ff_cold, the spread of the int1-alone offset bench
-against the whole-modulator deck, and OTA1's sampled noise at the 110 C
-crossings (`doc/crossings.md`), 11.31 to 11.80 uV against 11 uV.
-
-CPU time of the sign-off run, made from its run folders by `python3
-scripts/cpu_table.py build/signoff/cavsd2` and `... build/signoff/cavsd2_int1`
-(generated). A run's seconds are the wall time of one single-threaded ngspice
-run with the other runs beside it.
-
-| Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
-|---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 646 to 921 | ff_cold | 48.8 |
-| cavsd2 | trim | 80 | 14 to 26 | ss_cold_sample_32 | 26.8 |
-| cavsd2 | sampler | 4 | 242 to 283 | ss_cold | 17.4 |
-| cavsd2 | offset | 80 | 8 to 11 | ss_cold_sample_34 | 12.2 |
-| cavsd2 | settle | 4 | 61 to 156 | ff_cold | 5.9 |
-| cavsd2 | comp | 4 | 59 to 66 | tt | 4.2 |
-| cavsd2 | loop1 | 4 | 33 to 66 | ff_cold | 3.2 |
-| cavsd2 | clkgen | 4 | 16 to 21 | tt | 1.2 |
-| cavsd2 | switch_ron | 4 | 7 to 9 | ff_cold | 0.5 |
-| cavsd2 | isolation | 1 | 16 to 16 | tt | 0.3 |
-| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.0 |
-| cavsd2 | loop1 (fault reruns) | 4 | 44 to 71 | ota1_long_cascode ff_cold | 3.7 |
-| cavsd2 | isolation (fault reruns) | 1 | 18 to 18 | swboot_ignores_cal tt | 0.3 |
-| cavsd2 | total | | | | 124.6 |
-| cavsd2_int1 | settle | 3 | 121 to 586 | ff_cold | 16.8 |
-| cavsd2_int1 | total | | | | 16.8 |
-
-The extraction, DRC, LVS and layout fault of the drawn core took about 2
-minutes more (37, 30, 38 and 15 s). The whole run is about 143 CPU-minutes
-against the budget of 150 and 1657 s of wall time against 1800. The modulator
-run at ff_cold took 921 s, over the 15 minutes that a single run may take; in
-the run of 7a1eb84 it took 787 s and the whole run about 129 CPU-minutes, so
-the load of the other runs moves it by about a sixth. This stands on
-`signoff/pending` as ci_budget. The other modulator runs took 646 to 695 s,
-over the 10-minute aim, which stays there as modulator_time.
+- The real-number model (`model/cavsd2_model.sv`, real-number model notes in
+  `doc/model.md`): two delaying integrators with the DC gain curve of each
+  OTA against its output, slewing and linear settling in p2, kT/C noise of
+  both sampling capacitors, OTA1's sampled white noise and its flicker noise
+  (estimates from .noise), the 64-code offset table and the 1-bit DAC. The
+  model bench simulates OTA1 (the loop1 deck), OTA2, a full DAC step of int1
+  and the trim deck at the corner, calibrates with the FSM and converts a
+  -6 dBFS tone at bin 37 of 65,536 points. The modulator bench, now a command
+  bench, runs the same block simulations and the model on its half-scale
+  input and prints the gap to the transistors.
+- The model runs in Verilator for the 90,000-cycle tone record (8.7 s to build
+  and 2.1 s to run against 39.2 s in Icarus, real-number model notes), and in
+  Icarus for the 25,000-cycle calibration runs on ideal loop parameters, where
+  its 0.01 s build wins.
+- The calibration FSM (`rtl/cavsd2_cal.sv`, calibration notes in
+  `doc/calibration.md`), its self-checking bench around the model with 121
+  cases and the reset test on the RTL and the synthesised netlist
+  (`measure/fsm.py`), and the stock OpenROAD flow on sky130hd with OpenSTA at
+  the slow and fast Liberty and a 5% derate (`flow/run_flow.sh`).
+- The trim bench's post script runs the FSM on the model with each sample's
+  64-code table and prints the residual and the cycles.
+- `measure/sndr.py` measures SNDR from a Hann-windowed FFT of the bitstream and
+  refuses an empty or truncated stream, a tone in the wrong bin or of the
+  wrong sign.
+- OTA1's folded branch runs at 3/4 of its current with a second 0.4 pF load
+  across the outputs, which brings its sampled noise under 11 uV at the 110 C
+  crossings (the third of three recorded attempts, corner crossings notes). It
+  is drawn into the core, and loop1's swing sweep runs at reltol 1e-6.
+- The settle deck starts from the offset bench's preset state, six cycles
+  before the step, and takes about 24 s a run.
+- Two planted faults come with the new parts: ota1_narrow_cascode (a model
+  figure, sndr) and cal_threshold_unscaled (the FSM, fsm_bench).
+- `make layout` writes Magic's output to build/layout/magic.log.
 
 ## Block diagram
 
@@ -104,13 +68,17 @@ over the 10-minute aim, which stays there as modulator_time.
                                         [comp]─[latch]─► dout, doutb
  clk ─[clkgen]─► p1 p1a p2 p2a        [dacsw]◄─┘  (DAC and cal drives)
  ibias ─[bias]─► vbp vbpc vbnc vbn
+                                   dout ─► [cavsd2_cal, sky130_fd_sc_hd] ─► cal, trim[5:0], cal_done
+                                   start, rst_n ─┘
 ```
 
 Both integrators are delaying Boser-Wooley stages with gains of 0.5, so the
 noise transfer function is (1 - z^-1)^2. In p1 int1 samples the input while
 int2 samples int1; in p2 both integrate with the Cs plates on vrefp or vrefn
 by the bit. The comparator fires on the rising edge of p1 and the latch holds
-the bit through p2.
+the bit through p2. The calibration FSM is a separate digital block that the integrator
+places beside the modulator; it drives cal and the trim pins (calibration
+notes).
 
 ## Results
 
@@ -170,29 +138,32 @@ sample (ss_cold).
 ## Running it
 
 Two commands do all set-up on a fresh machine (as root, so that missing
-Debian packages can be installed) and need ngspice, the sky130A kit under
-`$PDK_ROOT` and `signoff` on the machine:
+Debian packages can be installed) and need ngspice, Icarus Verilog, Verilator,
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, KLayout,
+the sky130A kit under `$PDK_ROOT` and `signoff` on the machine:
 
     bash make.sh conversion    # typical-corner conversion of a half-scale DC input, prints its figures
     bash make.sh test          # unit tests, the layout, then signoff run on both configurations, then the pending list
 
 The conversion runs the modulator bench at tt and prints its progress every
-5 us of simulated time, then the decimated value, its error, the power and
-the start-up time. On a clean clone of commit 7a1eb84 with an empty HOME it
-took 561 s after set-up on one core of a lightly loaded 8-core machine,
-printed 0.5 of full scale (ideal 0.5), 0.7279 mW and 8.006 us, and exited 0.
-It exits 0 only when the record was converted and measured.
+5 us of simulated time, then the decimated value, its error, the power, the
+start-up time and the model's value on the same input. CONVERSION_RUN It exits 0
+only when the record was converted and measured.
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stand on
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make layout`, `make extracted` and `make layout-png` (the
-drawn core, its merged extraction and its picture), `make switch-ron` (switch
-on-resistance at ss_cold), `make window-check` (calibration window on the ideal
-loop), `bash scripts/crossings.sh` (the corner crossings and, with
-`--mismatch`, the mismatch sweeps, outside CI), and `signoff sim
-signoff/cavsd2.toml BENCH --corner CORNER` for one bench at one corner.
+Other targets: `make spectrum` (the model bench at tt alone and its output
+spectrum in doc/plots/spectrum_tt.png, a few minutes), `make fsm` and `make
+flow` (the calibration logic's bench and its OpenROAD flow), `make datasheet`
+(the datasheet's plots from a sign-off run in build/signoff/cavsd2), `make
+layout`, `make extracted` and `make layout-png` (the drawn core, its merged
+extraction and its picture), `make switch-ron` (switch on-resistance at
+ss_cold), `make window-check` (calibration window on the ideal loop), `bash
+scripts/crossings.sh` (the corner crossings and, with `--mismatch`, the
+mismatch sweeps, outside CI), and `signoff sim signoff/cavsd2.toml BENCH
+--corner CORNER` for one bench at one corner.
 
 ## Pins
 
@@ -205,8 +176,8 @@ signoff/cavsd2.toml BENCH --corner CORNER` for one bench at one corner.
 | vcm | in | 0.80 V | output common mode, cal short level |
 | vcmi | in | 0.45 V | OTA input common mode |
 | ibias | in | 10 µA into the pin | master bias |
-| trim0 to trim5 | in | CMOS | offset trim code, 32 at reset |
-| cal | in | CMOS | Cs1 input plates to vcm in p1, input switches off |
+| trim0 to trim5 | in | CMOS | offset trim code, from the calibration FSM (32 at reset) |
+| cal | in | CMOS | Cs1 input plates to vcm in p1, input switches off, from the calibration FSM |
 | dout, doutb | out | CMOS | bitstream, changes after clk rises, stable at clk fall |
 
 ## Layout of the repository
@@ -217,7 +188,11 @@ signoff/cavsd2.toml BENCH --corner CORNER` for one bench at one corner.
 | levels | switches, cavsd2_int1, cavsd2_int2 and cavsd2_top, as plain subcircuits with estimated wire loads |
 | layout | the Magic script of the drawn core, its PNG generator and the device merge of its extraction |
 | benches | ngspice testbenches |
-| measure | post scripts that turn bench records into figures |
+| measure | post scripts and bench scripts that turn records into figures, the SNDR measurement, the calibration driver |
+| model | the real-number model, its testbenches and the model and modulator bench scripts |
+| rtl | the calibration FSM |
+| flow | the OpenROAD flow script of the FSM, its configuration, constraints and timing report |
+| scripts | conversion, sign-off, results, CPU and datasheet tables, plots, crossings |
 | signoff | configuration, locked limits and the pending list |
 | tests | unit tests, planted faults and test inputs |
-| doc | design review, calibration notes, switch sweep, crossings, design failures |
+| doc | datasheet and its plots, design review, calibration and model notes, switch sweep, crossings, design failures |
