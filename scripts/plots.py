@@ -135,27 +135,19 @@ def read_columns(path, count):
     """Numeric columns of a wrdata file, with or without a header line."""
     with open(need(path)) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if lines and lines[0] and not _is_number(lines[0][0]):
+    if lines and lines[0] and not sfdr._is_number(lines[0][0]):
         lines = lines[1:]
     if not lines:
         raise PlotError(f"{path}: no data")
     rows = []
     for number, fields in enumerate(lines, start=1):
-        if len(fields) != count or not all(_is_number(field) for field in fields):
+        if len(fields) != count or not all(sfdr._is_number(field) for field in fields):
             raise PlotError(f"{path}: data line {number} is garbled: {' '.join(fields)!r}")
         rows.append([float(field) for field in fields])
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise PlotError(f"{path}: values that are not finite")
     return table
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 # PLOTS
