@@ -50,3 +50,6 @@ done
 
 cd "$root"
 python3 -m measure.flow "$REPORT_FILE" "$reports/5_route_drc.rpt"
+# CPU time of the flow's tools (up to NUM_CORES at a time), for the CPU table.
+times >"$work/times.txt"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_seconds = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"

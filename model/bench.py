@@ -1,8 +1,10 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -73,9 +75,9 @@ def read_bits(path, count):
     return bits
 
 
-def model_parameters(folder, env):
+def model_parameters(folder, env, lanes=2):
     """Block simulations and the parameter file made from them."""
-    blocks = simulate(folder)
+    blocks = simulate(folder, lanes)
     (Path(folder) / "model_params.txt").write_text(parameters(blocks, float(env["SIGNOFF_TEMP"])))
     print(figures(blocks), flush=True)
     return blocks
@@ -120,14 +122,18 @@ def modulator_bench():
     half = float(os.environ.get("SIGNOFF_VINHALF", DC_HALF))
     deck = write_deck(folder, "modulator.sp", "benches/modulator.sp",
                       replacements=[(f".param vinhalf={DC_HALF}", f".param vinhalf={half}")])
-    _, seconds = run_ngspice(deck, echo=PROGRESS)
-    print(f"transient_seconds = {seconds:.4g}", flush=True)
-    code, result = modulator.report(str(folder))
-    if code != 0:
-        raise BenchError("the transistor record could not be measured")
+    # The block simulations run one after another beside the transient, each in
+    # a folder of its own: two single-threaded ngspice runs at a time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model_parameters, folder, env, 1)
+        _, seconds = run_ngspice(deck, echo=PROGRESS)
+        print(f"transient_seconds = {seconds:.4g}", flush=True)
+        code, result = modulator.report(str(folder))
+        if code != 0:
+            raise BenchError("the transistor record could not be measured")
+        blocks.result()
 
     # MODEL ON THE SAME INPUT
-    model_parameters(folder, env)
     skip = int(np.ceil((result["startup_us"] * 1e-6 - CLOCK_START) / PERIOD))
     executable, _ = build(folder, "cavsd2_dc_tb", DC_SOURCES)
     run_model(executable, folder, ["+params=model_params.txt", "+bits=model_dc_bits.txt", f"+vin={2 * half}",
@@ -148,6 +154,9 @@ def main(argv):
     except (BenchError, BlockError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
+    # CPU time of the simulators and model builds that the bench ran, for the CPU table.
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.4g}")
     return 0
 
 

@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -217,8 +218,16 @@ def int1_step(folder):
 
 
 def trim(folder):
-    """The 64-code offset table from the trim deck, in volts."""
-    deck = write_deck(folder, "trim.sp", "benches/trim.sp")
+    """The 64-code offset table from the trim deck, in volts.
+
+    The trim bench runs at the slow corners, where gmin falling by 100 a step
+    solves every code. At ff_cold that left three to four codes to source
+    stepping, which the post script refuses; gmin falling by 10 a step solved
+    every code there in 86 s, and at ss_cold gave the same table in 23 s
+    against 20 s. So the model's copy of the deck steps by 10 at every corner.
+    """
+    deck = write_deck(folder, "trim.sp", "benches/trim.sp",
+                      replacements=[("option noopiter gminfactor=100", "option noopiter gminfactor=10")])
     _, seconds = run_ngspice(deck)
     try:
         figures = measure_trim(str(folder))
@@ -228,11 +237,21 @@ def trim(folder):
     return {"offset": rows[:, 1] * 1e-3, "offset_mv": figures["offset_mv"], "seconds": seconds}
 
 
-def simulate(folder):
-    """Every block simulation at the run's corner, each in a folder of its own."""
+def simulate(folder, lanes=2):
+    """Every block simulation at the run's corner, each in a folder of its own.
+
+    With two lanes, OTA1's deck (the longest, for its swing sweep) runs beside
+    the other three, which run one after another: two single-threaded ngspice
+    runs at a time. With one lane all four run in turn.
+    """
     folder = Path(folder)
-    return {"ota1": ota1(folder / "ota1"), "ota2": ota2(folder / "ota2"),
-            "step": int1_step(folder / "int1step"), "trim": trim(folder / "trim")}
+    if lanes == 1:
+        return {"ota1": ota1(folder / "ota1"), "ota2": ota2(folder / "ota2"),
+                "step": int1_step(folder / "int1step"), "trim": trim(folder / "trim")}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        first = pool.submit(ota1, folder / "ota1")
+        rest = {"ota2": ota2(folder / "ota2"), "step": int1_step(folder / "int1step"), "trim": trim(folder / "trim")}
+        return {"ota1": first.result(), **rest}
 
 
 # PARAMETERS

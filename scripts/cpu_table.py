@@ -3,13 +3,16 @@
 A run's time is the span from its deck (run.sp) or, for a command bench, its
 header (header.spice) being written to the last write of its logs (run.log,
 post.log, command.log), so it is the wall time of one single-threaded run under
-the load of the others. Fault reruns are counted apart.
+the load of the others. A command bench that runs more than one process at a
+time prints its children's CPU time as cpu_seconds in command.log, and that is
+taken in place of the span. Fault reruns are counted apart.
 Usage: python3 scripts/cpu_table.py [RUN_FOLDER]   (default build/signoff/cavsd2)
 """
 
 import collections
 import glob
 import os
+import re
 import sys
 
 
@@ -17,7 +20,16 @@ STARTS = ("run.sp", "header.spice")
 LOGS = ("run.log", "post.log", "command.log")
 
 
+CPU_LINE = re.compile(r"^cpu_seconds = ([0-9.eE+-]+)$", re.MULTILINE)
+
+
 def run_seconds(folder):
+    command_log = os.path.join(folder, "command.log")
+    if os.path.exists(command_log):
+        with open(command_log) as log:
+            found = CPU_LINE.findall(log.read())
+        if found:
+            return float(found[-1])
     starts = [os.path.getmtime(path) for name in STARTS if os.path.exists(path := os.path.join(folder, name))]
     ends = [os.path.getmtime(path) for name in LOGS if os.path.exists(path := os.path.join(folder, name))]
     if not starts or not ends:

@@ -6,15 +6,18 @@ cd "$(dirname "$0")/.."
 
 cores=$(nproc)
 # The drawn core's configuration (DRC, LVS, extraction, three settle runs and its
-# layout fault) is about a tenth of the work of the modulator's.
-analog=$(( cores / 8 > 1 ? cores / 8 : 1 ))
-models=$(( cores - analog > 1 ? cores - analog : 1 ))
+# layout fault) is about a thirtieth of the work of the modulator's. Its one job
+# runs at lower priority beside the modulator's configuration, which has every
+# core, so it takes a small share while all cores are busy and runs on the cores
+# left idle once only the four modulator runs and the faults remain.
+analog=1
+models=$cores
 mkdir -p build
 start=$(date +%s)
 
 signoff run signoff/cavsd2.toml -j "$models" >build/signoff-cavsd2.log 2>&1 &
 models_pid=$!
-signoff run signoff/cavsd2_int1.toml -j "$analog" >build/signoff-cavsd2_int1.log 2>&1 &
+nice -n 10 signoff run signoff/cavsd2_int1.toml -j "$analog" >build/signoff-cavsd2_int1.log 2>&1 &
 analog_pid=$!
 wait "$models_pid"; models_status=$?
 models_end=$(date +%s)

@@ -43,3 +43,14 @@ def test_command_bench_and_post_time(tmp_path):
     found = runs_of(tmp_path)
     assert found["spec"]["model"] == [(90, "tt")]
     assert found["spec"]["trim"] == [(25, "ss_cold_sample_1")]
+
+
+def test_printed_cpu_seconds_replace_the_span(tmp_path):
+    make_run(tmp_path, ["spec", "modulator", "tt"], 600, deck="header.spice", log="command.log")
+    log = tmp_path / "spec" / "modulator" / "tt" / "command.log"
+    log.write_text("transient_seconds = 590\ncpu_seconds = 700.5\n")
+    os.utime(log, (1600, 1600))
+    make_run(tmp_path, ["spec", "model", "tt"], 90, deck="header.spice", log="command.log")
+    found = runs_of(tmp_path)
+    assert found["spec"]["modulator"] == [(700.5, "tt")]
+    assert found["spec"]["model"] == [(90, "tt")]

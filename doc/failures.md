@@ -365,3 +365,35 @@ of A0 one step early. At the tighter tolerance the same deck read 0.4595 V.
 loop1's swing sweep now runs at reltol=1e-6 and vntol=1e-10, and the attempt
 is the OTA1 of this release. Its extracted core leaves 0.1 mV of settle margin
 at ss_hot (0.90 mV against 1 mV).
+
+## Trim DAC: the mid-code step past half a step in one sample
+
+The clean-clone sign-off run of commit ad7e7e0 read trim_mid_step -0.5243 of a
+step at ss_cold sample 17, the 31-to-32 step 0.338 mV against a mean step of
+0.710 mV. The 40 samples at ss_cold spread by 0.20 of a step about a mean of
+-0.03, against 0.20 about -0.05 on commit 9f35de9, where the worst sample read
+-0.4964. The shape of the spread had not moved: the new OTA1 added and resized
+devices, so the same seeds drew other mismatch, and a spread of 0.20 reaches
+0.5 in 80 samples more often than not. The mid-code step rests on the random
+mismatch of the 63 unit sources, 9.8 um2 each. At 52 um2 (w 4.64, l 11.2) the
+trim bench at both slow corners with 40 samples (`signoff sim
+signoff/cavsd2.toml trim --corner ss_cold,ss_hot --samples 40`) read -0.27 to
+0.18 at ss_cold and -0.21 to 0.14 at ss_hot, a spread of 0.10. At l 11.2 the
+first width tried (w 3.5, the same W/L as before) carried 25% less current, and
+the trim range margin fell from 20.2 to 15.2 mV; at w 4.64 the unit carries 8%
+less than before, the mean step at ss_cold is 0.655 mV and the least range
+margin is 19.0 mV. The trim DAC is outside the drawn core, so the layout is
+unchanged.
+
+## Model bench: the trim deck at ff_cold fell back to source stepping
+
+The model and modulator benches run the trim deck at every corner for the
+model's offset table. In the same run both failed at ff_cold: three to four
+codes of the 64-code sweep missed dynamic and true gmin stepping with gmin
+falling by 100 a step and were solved by source stepping, which the post script
+refuses (trim bench: every DC point solved again from zero, above). The OTA1 of
+this release had been checked in the model bench at ss_hot alone. With gmin
+falling by 10 a step the ff_cold sweep solved every code in 86 s, and the
+ss_cold sweep gave the same 64 offsets in 23 s against 20 s. The benches' copy
+of the deck now steps by 10 at every corner; the trim bench itself keeps 100,
+since its 80 runs at the slow corners solve every code that way.
