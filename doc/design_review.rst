@@ -264,8 +264,20 @@ failure notes, the pending list) with one clean-clone CI run of commit
        before) and 0.0041, 0.3041 and 0.0000 mV at tt, ss_hot and ff_cold in
        the drawn core's (0.0025, 0.3087 and 0.0003 mV before), within 0.05
        mV of the deck it replaces, in about 24 s a run against 61 to 586 s.
-     - row settle in both configurations; ``.ci/run`` wall time and the
-       README's CPU table.
+       The first clean-clone run with the model, the FSM bench, the flow and
+       the trim search (commit ad7e7e0) still took 2800 s: the modulator runs
+       start after the 180 runs of the rows before them, and the model
+       bench's block simulations ran in turn, in it, in the modulator bench
+       and in the fault reruns. The model bench now runs OTA1's deck beside
+       its other three block simulations, the modulator bench runs them
+       beside its transient, and the modulator's configuration has every
+       core with the drawn core's beside it at lower priority. The sign-off
+       run of commit 6889abb took 1589 s and 144.4 CPU-minutes; settle there
+       reads 0.0208, 0.8989, 0.0492 and 0.0068 mV in the modulator's
+       configuration and 0.0249, 0.9152 and 0.0066 mV in the drawn core's,
+       with the OTA1 of this release (E4).
+     - row settle in both configurations; ``.ci/run`` wall and CPU time
+       (it prints both) and the README's CPU table.
    * - E2
      - The 15-minute limit on a single run and the 10-minute aim for a
        modulator run cannot be met by the modulator at ff_cold, which also
@@ -273,7 +285,8 @@ failure notes, the pending list) with one clean-clone CI run of commit
      - minor
      - Both are retired. The budget is 150 CPU-minutes for the whole CI and
        30 minutes of wall time on 8 cores; the longest run only has to fit
-       inside that wall time.
+       inside that wall time. In the sign-off run of commit 6889abb the
+       longest run, the modulator at ff_cold, took 942 s.
      - ``.ci/run`` wall time; the README's CPU table.
    * - E3
      - The 10% comparison of the int1-alone offset bench's 40-sample spread

@@ -11,7 +11,8 @@ python=${PYTHON:-python3}
 start=$(date +%s)
 
 echo "conversion: whole modulator on transistors at tt (1.8 V, 27 C), 74 us simulated,"
-echo "conversion: then the model's block simulations; this takes about 12 minutes on one core"
+echo "conversion: with the model's block simulations beside it (two ngspice runs at a time);"
+echo "conversion: this takes about 9 minutes"
 signoff sim signoff/cavsd2.toml modulator --corner tt --out "$out" >"$out.log" 2>&1 &
 sim=$!
 

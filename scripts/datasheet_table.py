@@ -13,31 +13,12 @@ import math
 import os
 import sys
 
-from scripts.results_table import CORNERS, EXTRACTED, limit, rows_of
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-# where a figure comes from, by row where the bench alone does not tell
-ROW_TAGS = {
-    "offset_cal": "extracted + model",
-    "cal_steps": "extracted + model",
-    "cal_cycles": "extracted + model",
-    "model_agree": "extracted vs model",
-    "fsm_bench": "model",
-    "fsm_reset": "RTL and netlist",
-}
-BENCH_TAGS = {"model": "model", "fsm": "model", "flow": "routed layout"}
-
+from scripts.results_table import CORNERS, limit, number, rows_of, tag  # noqa: E402
 
 class TableError(Exception):
     pass
-
-
-def tag(row):
-    if row["name"] in ROW_TAGS:
-        return ROW_TAGS[row["name"]]
-    bench = row["figure"].split(".")[0]
-    if bench in BENCH_TAGS:
-        return BENCH_TAGS[bench]
-    return "extracted" if bench in EXTRACTED else "schematic"
 
 
 def read_values(path):
@@ -72,8 +53,8 @@ def margin(row, values):
     return min(distances)
 
 
-def number(value):
-    return f"{value:.4g}"
+# benches that simulate no corner of the kit's: the corner column says what they run
+CORNER_LABELS = {"fsm": "logic, one corner", "flow": "ss 100 C 1.60 V and ff -40 C 1.95 V Liberty"}
 
 
 def markdown(cells):
@@ -87,16 +68,18 @@ def lines(rows, table, run):
         corners = row.get("corners") or CORNERS
         unit = f" ({row['unit']})" if row.get("unit") else ""
         name = row["name"] + unit + (", stretch" if row.get("stretch") else "")
+        label = CORNER_LABELS.get(row["figure"].split(".")[0])
         for corner in corners:
             values = table.get((row["name"], corner))
+            shown = label or corner
             if not values:
-                out.append(markdown([name, corner, "", "", "", limit(row), "not measured", tag(row), ""]))
+                out.append(markdown([name, shown, "", "", "", limit(row), "not measured", tag(row), ""]))
                 continue
             if len(values) == 1:
                 low, typical, high = "", number(values[0]), ""
             else:
                 low, typical, high = number(min(values)), "", number(max(values))
-            cells = [name, corner, low, typical, high, limit(row), number(margin(row, values)), tag(row), run]
+            cells = [name, shown, low, typical, high, limit(row), number(margin(row, values)), tag(row), run]
             out.append(markdown(cells))
     return out
 

@@ -15,6 +15,26 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 # benches whose decks instantiate int1 simulate the core extracted from layout
 EXTRACTED = {"modulator", "offset", "isolation", "settle", "sampler", "trim"}
 
+# where a figure comes from, by row where the bench alone does not tell
+ROW_TAGS = {
+    "offset_cal": "extracted + model",
+    "cal_steps": "extracted + model",
+    "cal_cycles": "extracted + model",
+    "model_agree": "extracted vs model",
+    "fsm_bench": "model",
+    "fsm_reset": "RTL and netlist",
+}
+BENCH_TAGS = {"model": "model", "fsm": "model", "flow": "routed layout"}
+
+
+def tag(row):
+    if row["name"] in ROW_TAGS:
+        return ROW_TAGS[row["name"]]
+    bench = row["figure"].split(".")[0]
+    if bench in BENCH_TAGS:
+        return BENCH_TAGS[bench]
+    return "extracted" if bench in EXTRACTED else "schematic"
+
 
 def rows_of(config="signoff/cavsd2.toml"):
     with open(config, "rb") as handle:
@@ -50,12 +70,19 @@ def figures(path):
     return table
 
 
+def number(value):
+    """Four significant digits; whole numbers (counts, cycles) in full."""
+    if value == int(value) and abs(value) < 1e7:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
 def cell(values):
     if not values:
         return ""
     if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
+        return number(values[0])
+    return f"{number(min(values))} to {number(max(values))}"
 
 
 def main(argv):
@@ -70,11 +97,10 @@ def main(argv):
     for row in rows_of():
         name = row["name"]
         values = [table.get((name, corner), []) for corner in CORNERS]
-        bench = row["figure"].split(".")[0]
         if not any(values):
             status = "not measured"
         else:
-            status = "extracted core" if bench in EXTRACTED else "schematic"
+            status = tag(row)
         unit = f" ({row['unit']})" if row.get("unit") else ""
         samples = f", {row['samples']} samples" if row.get("samples") else ""
         print(f"| {name}{unit}{samples} | {limit(row)} | "

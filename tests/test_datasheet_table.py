@@ -50,3 +50,9 @@ def test_missing_and_garbled_values_fail(tmp_path):
     (tmp_path / "noheader.csv").write_text("sndr,tt,80\n")
     with pytest.raises(TableError):
         read_values(tmp_path / "noheader.csv")
+
+
+def test_logic_rows_name_what_they_run():
+    row = {"name": "flow_setup", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns", "corners": ["tt"]}
+    text = "\n".join(lines([row], {("flow_setup", "tt"): [71.7]}, "run A"))
+    assert "| flow_setup (ns) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 71.7 |" in text

@@ -18,7 +18,20 @@ datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 ## State of this release
 
-RESULTS_STATE
+The *sign-off run* is one `bash .ci/run` on a clean clone of commit 6889abb
+beside the shared folder, with an empty HOME, on 8 cores. Both configurations
+read SIGNOFF PASS: the modulator's (39 of 39 rows, the lock compared, all four
+of its planted faults caught) and the drawn core's (DRC, LVS, extraction, its
+rows and its layout fault). The run took 1589 s of wall time and 144.4
+CPU-minutes (user and system time of all that it ran, read by `/usr/bin/time`
+around `.ci/run`, which now prints the same sum itself), within the budget of
+30 minutes and 150 CPU-minutes. Every figure in this README and in the
+datasheet comes from that run unless it names another.
+
+The specification's rows are all met. `signoff/pending` holds one row: the
+stretch row sndr_stretch (84 dB on the model), which gates nothing; the model
+reads 80.71 to 81.42 dB over the corners, and quantization and kT/C noise alone
+allow about 82 dB at -6 dBFS.
 
 Changes in this release:
 
@@ -51,10 +64,19 @@ Changes in this release:
   crossings (the third of three recorded attempts, corner crossings notes). It
   is drawn into the core, and loop1's swing sweep runs at reltol 1e-6.
 - The settle deck starts from the offset bench's preset state, six cycles
-  before the step, and takes about 24 s a run.
+  before the step, and takes 12 to 23 s a run in the sign-off run.
 - Two planted faults come with the new parts: ota1_narrow_cascode (a model
   figure, sndr) and cal_threshold_unscaled (the FSM, fsm_bench).
 - `make layout` writes Magic's output to build/layout/magic.log.
+- The trim DAC's unit sources are 52 um2 in place of 9.8 um2, which halves the
+  spread of the mid-code step over the 40 samples (design failures notes).
+- The model bench runs OTA1's deck beside its other three block simulations,
+  and the modulator bench runs its block simulations beside the transistor
+  transient, two single-threaded ngspice runs at a time; their copy of the
+  trim deck lowers gmin by 10 a step, which solves every code at ff_cold.
+- `scripts/signoff.sh` gives the modulator's configuration every core and runs
+  the drawn core's beside it at lower priority; `.ci/run` prints the CPU time
+  of all that it ran.
 
 ## Block diagram
 
@@ -84,46 +106,48 @@ notes).
 
 Every row of the sign-off run at every corner, made from its
 spec/values.csv by `python3 scripts/results_table.py` (generated; rows with
-samples show the range of their samples). *extracted core* marks benches that
+samples show the range of their samples). *extracted* marks benches that
 instantiate int1 and so simulate the merged extraction of the drawn core;
 *schematic* marks benches of blocks that stay schematic or include a cell
-alone. Rows marked not measured stand on `signoff/pending`. settle at ss_hot
-reads 0.301 mV with the redesigned OTA1 and its output loads, against 0.0178
-mV before, and trim_mid_step has 0.0036 of a step of margin in its worst
-sample (ss_cold).
+alone; *model* marks the real-number model with parameters from the block
+simulations of the same corner in the same run, *extracted + model* the
+calibration search on the model with each sample's 64-code trim table from
+the extracted core, and *routed layout* the FSM's OpenROAD flow. settle at
+ss_hot reads 0.90 mV against its 1 mV limit (the OTA1 of this release, with
+its second output load), the smallest margin of any row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Tag |
 |---|---|---|---|---|---|---|
-| sndr (dB) | ≥ 78 |  |  |  |  | not measured |
-| sndr_stretch (dB) | ≥ 84 |  |  |  |  | not measured |
-| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.504 to 2.195 |  | -1.554 to 2.144 |  | extracted core |
-| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  |  |  |  | not measured |
-| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  |  |  |  | not measured |
-| cal_cycles (cycles), 40 samples | ≤ 25000 at ss_hot, ss_cold |  |  |  |  | not measured |
-| settle (mV) | ≤ 1 | 0.0037 | 0.301 | 0.0056 | 0.0003 | extracted core |
-| sfdr_switch (dB) | ≥ 80 | 125.6 | 119.1 | 121.3 | 115.2 | extracted core |
-| pm_ota1 (deg) | ≥ 60 | 70.4 | 72.08 | 72.58 | 67.96 | schematic |
-| pm_cmfb1 (deg) | ≥ 60 | 84.88 | 82.83 | 80.77 | 86.85 | schematic |
+| sndr (dB) | ≥ 78 | 80.84 | 80.71 | 81.42 | 81.34 | model |
+| sndr_stretch (dB) | ≥ 84 | 80.84 | 80.71 | 81.42 | 81.34 | model |
+| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.304 to 1.758 |  | -1.346 to 1.731 |  | extracted |
+| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  | -0.3549 to 0.3706 | -0.269 to 0.378 |  | extracted + model |
+| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  | 0.004 to 0.4999 | 0.0002 to 0.5776 |  | extracted + model |
+| cal_cycles (cycles), 40 samples | ≤ 25000 at ss_hot, ss_cold |  | 24800 to 24800 | 24800 to 24800 |  | extracted + model |
+| settle (mV) | ≤ 1 | 0.0208 | 0.8989 | 0.0492 | 0.0068 | extracted |
+| sfdr_switch (dB) | ≥ 80 | 125.2 | 119.1 | 121.3 | 114.4 | extracted |
+| pm_ota1 (deg) | ≥ 60 | 70.27 | 71.8 | 72.27 | 67.86 | schematic |
+| pm_cmfb1 (deg) | ≥ 60 | 81.41 | 79.77 | 77.23 | 82.87 | schematic |
 | pm_ota2 (deg) | ≥ 60 | 62.67 | 63.5 | 63.94 | 60.38 | schematic |
 | pm_cmfb2 (deg) | ≥ 60 | 79.41 | 78.07 | 76.98 | 80.89 | schematic |
-| power (mW) | ≤ 1 at tt | 0.7279 |  |  |  | extracted core |
-| dc_error_tt (%FS) | ≤ 1 at tt | 5.633e-10 |  |  |  | extracted core |
-| dc_error (%FS) | ≤ 2 | 5.633e-10 | 0.04883 | 0.03662 | 0.03662 | extracted core |
-| model_agree (%FS) | ≤ 1 |  |  |  |  | not measured |
-| startup (us) | ≤ 20 | 8.006 | 8.005 | 8.738 | 8.737 | extracted core |
-| fsm_bench (failures) | ≤ 0 at tt |  |  |  |  | not measured |
-| fsm_reset (bits) | ≤ 0 at tt |  |  |  |  | not measured |
-| flow_violations (violations) | ≤ 0 at tt |  |  |  |  | not measured |
-| flow_setup (ns) | ≥ 0 at tt |  |  |  |  | not measured |
-| flow_hold (ns) | ≥ 0 at tt |  |  |  |  | not measured |
-| cal_isolation (mV) | ≤ 0.1 at tt | 0.0056 |  |  |  | extracted core |
-| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 0.5087 to 0.8056 | 0.3566 to 0.6858 |  | extracted core |
-| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  | -0.383 to 0.3416 | -0.4964 to 0.4442 |  | extracted core |
-| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 23.96 to 25.9 | 20.22 to 22.28 |  | extracted core |
-| sampler_tone (mV) | 508 to 562 | 534.5 | 534.6 | 534.6 | 534.5 | extracted core |
-| ota1_swing (V) | ≥ 0.45 | 0.5237 | 0.4575 | 0.5373 | 0.5603 | schematic |
-| ota1_noise (uV) | ≤ 11 | 9.707 | 10.16 | 7.801 | 8.989 | schematic |
-| swboot_stress (V) | ≤ 1.98 | 1.8 | 1.625 | 1.655 | 1.98 | extracted core |
+| power (mW) | ≤ 1 at tt | 0.6637 |  |  |  | extracted |
+| dc_error_tt (%FS) | ≤ 1 at tt | 0.03662 |  |  |  | extracted |
+| dc_error (%FS) | ≤ 2 | 0.03662 | 0.02441 | 0.03662 | 0.01221 | extracted |
+| model_agree (%FS) | ≤ 1 | 0.01221 | 0.01221 | 0 | 0.01221 | extracted vs model |
+| startup (us) | ≤ 20 | 8.738 | 8.005 | 9.226 | 9.226 | extracted |
+| fsm_bench (failures) | ≤ 0 at tt | 0 |  |  |  | model |
+| fsm_reset (bits) | ≤ 0 at tt | 0 |  |  |  | RTL and netlist |
+| flow_violations (violations) | ≤ 0 at tt | 0 |  |  |  | routed layout |
+| flow_setup (ns) | ≥ 0 at tt | 71.7 |  |  |  | routed layout |
+| flow_hold (ns) | ≥ 0 at tt | 0.2294 |  |  |  | routed layout |
+| cal_isolation (mV) | ≤ 0.1 at tt | 0.0056 |  |  |  | extracted |
+| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 0.5878 to 0.7319 | 0.4797 to 0.6443 |  | extracted |
+| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  | -0.207 to 0.1425 | -0.2695 to 0.1848 |  | extracted |
+| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 21.72 to 23.32 | 18.97 to 20.65 |  | extracted |
+| sampler_tone (mV) | 508 to 562 | 534.5 | 534.6 | 534.6 | 534.5 | extracted |
+| ota1_swing (V) | ≥ 0.45 | 0.5215 | 0.459 | 0.5388 | 0.5585 | schematic |
+| ota1_noise (uV) | ≤ 11 | 8.503 | 8.884 | 6.82 | 7.893 | schematic |
+| swboot_stress (V) | ≤ 1.98 | 1.8 | 1.625 | 1.655 | 1.98 | extracted |
 | swboot_ron (kOhm) | ≤ 0.5 | 0.3883 | 0.316 | 0.1448 | 0.06013 | schematic |
 | tgate1_tau (ns) | ≤ 4 at ss_cold |  |  | 2.128 |  | schematic |
 | nswitch1_tau (ns) | ≤ 4 at ss_cold |  |  | 0.7735 |  | schematic |
@@ -134,6 +158,40 @@ sample (ss_cold).
 | clock_advance (ns) | ≥ 0.5 | 1.733 | 2.839 | 2.255 | 1.091 | schematic |
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
+
+CPU time of the sign-off run by bench, made from its run folders by `python3
+scripts/cpu_table.py build/signoff/cavsd2` and `... build/signoff/cavsd2_int1`
+(generated). A run's seconds are its wall time beside the other runs, or, for
+the model and modulator benches, which run two ngspice processes at a time, and
+the flow, which runs its tools on two cores, the CPU time of their processes
+(cpu_seconds in the run's log). The drawn core's
+configuration runs at lower priority, so its settle runs' spans are longer than
+their CPU time. The table is therefore an upper bound; the run's own sum is
+144.4 CPU-minutes, pytest, the layout and its extraction included.
+
+| Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
+|---|---|---|---|---|---|
+| cavsd2 | modulator | 4 | 583 to 942 | ff_cold | 47.6 |
+| cavsd2 | trim | 80 | 15 to 21 | ss_cold_sample_9 | 24.5 |
+| cavsd2 | sampler | 4 | 253 to 293 | ss_cold | 17.5 |
+| cavsd2 | offset | 80 | 8 to 20 | tt_sample_7 | 15.1 |
+| cavsd2 | model | 4 | 88 to 210 | ss_cold | 9.9 |
+| cavsd2 | loop1 | 4 | 28 to 139 | ss_cold | 4.8 |
+| cavsd2 | comp | 4 | 54 to 62 | tt | 3.8 |
+| cavsd2 | flow | 1 | 181 to 181 | tt | 3.0 |
+| cavsd2 | fsm | 1 | 119 to 119 | tt | 2.0 |
+| cavsd2 | clkgen | 4 | 17 to 20 | ff_cold | 1.2 |
+| cavsd2 | settle | 4 | 12 to 23 | ff_cold | 1.0 |
+| cavsd2 | switch_ron | 4 | 8 to 10 | ff_cold | 0.6 |
+| cavsd2 | isolation | 1 | 20 to 20 | tt | 0.3 |
+| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.1 |
+| cavsd2 | model (fault reruns) | 4 | 101 to 203 | ota1_narrow_cascode ff_cold | 10.2 |
+| cavsd2 | loop1 (fault reruns) | 4 | 48 to 72 | ota1_long_cascode ss_cold | 4.1 |
+| cavsd2 | fsm (fault reruns) | 1 | 102 to 102 | cal_threshold_unscaled tt | 1.7 |
+| cavsd2 | isolation (fault reruns) | 1 | 19 to 19 | swboot_ignores_cal tt | 0.3 |
+| cavsd2 | total | | | | 147.9 |
+| cavsd2_int1 | settle | 3 | 168 to 507 | ff_cold | 16.0 |
+| cavsd2_int1 | total | | | | 16.0 |
 
 ## Running it
 
@@ -147,7 +205,10 @@ the sky130A kit under `$PDK_ROOT` and `signoff` on the machine:
 
 The conversion runs the modulator bench at tt and prints its progress every
 5 us of simulated time, then the decimated value, its error, the power, the
-start-up time and the model's value on the same input. CONVERSION_RUN It exits 0
+start-up time and the model's value on the same input. On a clean clone of
+commit 6889abb with an empty HOME it took 552 s and printed 0.500366 of full
+scale (ideal 0.5), an error of 0.0366% FS, 0.6637 mW, a start-up of 8.738 us
+and 0.01221% FS between the model and the transistors. It exits 0
 only when the record was converted and measured.
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
@@ -179,6 +240,10 @@ mismatch sweeps, outside CI), and `signoff sim signoff/cavsd2.toml BENCH
 | trim0 to trim5 | in | CMOS | offset trim code, from the calibration FSM (32 at reset) |
 | cal | in | CMOS | Cs1 input plates to vcm in p1, input switches off, from the calibration FSM |
 | dout, doutb | out | CMOS | bitstream, changes after clk rises, stable at clk fall |
+
+The calibration FSM (cavsd2_cal) has the inputs clk, rst_n, start and dout and
+the outputs cal, trim[5:0] and cal_done; the datasheet's pin table gives both
+blocks.
 
 ## Layout of the repository
 

@@ -397,3 +397,31 @@ falling by 10 a step the ff_cold sweep solved every code in 86 s, and the
 ss_cold sweep gave the same 64 offsets in 23 s against 20 s. The benches' copy
 of the deck now steps by 10 at every corner; the trim bench itself keeps 100,
 since its 80 runs at the slow corners solve every code that way.
+
+## loop1: the swing sweep solves every point from gmin stepping
+
+The swing sweep of loop1 (81 points) is the longest part of the loop1 deck and
+of the model's OTA1 simulation, and so of the two faults on OTA1: at ss_cold
+it took 125 s of the deck's 132 s, run alone with signoff's start-up file. Every
+point missed Newton from the point before and dynamic gmin stepping, and true
+gmin stepping solved it (308 gmin notes in the log); at ss_hot about a third of
+the points did. Each setting below was run once on the ss_cold deck of the
+sign-off run of commit ad7e7e0, sweep alone after the operating point:
+
+| Setting | Seconds | Result |
+|---|---|---|
+| reltol 1e-6, vntol 1e-10 (as built) | 125 | reference |
+| reltol 1e-5, 3e-6 or 2e-6 | 138 to 145 | every point still from gmin stepping |
+| abstol 1e-9, 1e-10 or 1e-11; vntol 1e-9 | 122 to 136 | the same |
+| gmin 1e-11 or 1e-10 | 151, 159 | the same, and vid moved by up to 2.6 uV |
+| pivrel 1e-2 | 144 | the same |
+| itl2 10 or 500 | 113, 375 | the same |
+| sweep step 10 mV in place of 30 mV | 370 | every point from gmin stepping |
+| rshunt 1e12 | 121 | the same |
+| rshunt 1e15 or 1e18; gminsteps 4 or 10 | | ngspice stopped with exit 1 and no message |
+
+Without ngbehavior=hsa the sweep took 4 s, but without that mode the kit's
+devices are not scaled and the circuit is not the kit's. With the trim DAC
+copies taken out it took 51 s, and the operating point moved by 0.4 mV. None
+is used. The sweep stays as built, and the model bench runs OTA1's deck beside
+its other three block simulations.
