@@ -275,7 +275,10 @@ failure notes, the pending list) with one clean-clone CI run of commit
        run of commit 6889abb took 1589 s and 144.4 CPU-minutes; settle there
        reads 0.0208, 0.8989, 0.0492 and 0.0068 mV in the modulator's
        configuration and 0.0249, 0.9152 and 0.0066 mV in the drawn core's,
-       with the OTA1 of this release (E4).
+       with the OTA1 of this release (E4). Later clean-clone runs of the
+       same benches took 1602 s and 147.7 CPU-minutes (5ebbffd) and 1892 s
+       and 176.7 CPU-minutes (c10648b, on a slower machine state), so the
+       budget is not held in every run and stays on the pending list.
      - row settle in both configurations; ``.ci/run`` wall and CPU time
        (it prints both) and the README's CPU table.
    * - E2

@@ -22,14 +22,22 @@ The *sign-off run* is one `bash .ci/run` on a clean clone of commit 6889abb
 beside the shared folder, with an empty HOME, on 8 cores. Both configurations
 read SIGNOFF PASS: the modulator's (39 of 39 rows, the lock compared, all four
 of its planted faults caught) and the drawn core's (DRC, LVS, extraction, its
-rows and its layout fault). The run took 1589 s of wall time and 144.4
-CPU-minutes (user and system time of all that it ran, read by `/usr/bin/time`
-around `.ci/run`, which now prints the same sum itself), within the budget of
-30 minutes and 150 CPU-minutes. Every figure in this README and in the
-datasheet comes from that run unless it names another.
+rows and its layout fault). Every figure in this README and in the datasheet
+comes from that run unless it names another. Two later clean-clone runs of the
+same benches read SIGNOFF PASS with the same figure in every row: commit
+5ebbffd beside the shared folder, and commit c10648b (`git clone -q .
+/tmp/cavsd2-ci`, with no shared folder beside it, so the lock was not
+compared there).
 
-The specification's rows are all met. `signoff/pending` holds one row: the
-stretch row sndr_stretch (84 dB on the model), which gates nothing; the model
+The CI budget of 30 minutes and 150 CPU-minutes on 8 cores is not met in every
+run. The three runs took 1589 s and 144.4 CPU-minutes (6889abb), 1602 s and
+147.7 (5ebbffd), and 1892 s and 176.7 (c10648b); in the last every run's own
+CPU time was about a fifth longer for the same work, and one loop1 run repeated
+alone afterwards took 30.5 s against 28.3 s earlier in the day. The margin is
+too thin to hold on this machine, so ci_budget stands on `signoff/pending`.
+
+The specification's rows are all met. Beside ci_budget, `signoff/pending` holds
+the stretch row sndr_stretch (84 dB on the model), which gates nothing; the model
 reads 80.71 to 81.42 dB over the corners, and quantization and kT/C noise alone
 allow about 82 dB at -6 dBFS.
 
@@ -159,39 +167,41 @@ its second output load), the smallest margin of any row.
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-CPU time of the sign-off run by bench, made from its run folders by `python3
-scripts/cpu_table.py build/signoff/cavsd2` and `... build/signoff/cavsd2_int1`
-(generated). A run's seconds are its wall time beside the other runs, or, for
-the model and modulator benches, which run two ngspice processes at a time, and
-the flow, which runs its tools on two cores, the CPU time of their processes
-(cpu_seconds in the run's log). The drawn core's
+CPU time by bench of the last clean-clone run (commit c10648b), made from its
+run folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
+build/signoff/cavsd2_int1` (generated). A run's seconds are its wall time beside
+the other runs, or, for the model and modulator benches, which run two ngspice
+processes at a time, and the flow, which runs its tools on two cores, the CPU
+time of their processes (cpu_seconds in the run's log). The drawn core's
 configuration runs at lower priority, so its settle runs' spans are longer than
-their CPU time. The table is therefore an upper bound; the run's own sum is
-144.4 CPU-minutes, pytest, the layout and its extraction included.
+their CPU time. The table is therefore an upper bound; `.ci/run` printed 176.7
+CPU-minutes for the whole run, pytest, the layout and its extraction included,
+and 1892 s of wall time. In the run of 6889abb the same table's modulator
+configuration summed to 147.9 minutes and the whole run to 144.4 CPU-minutes.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 583 to 942 | ff_cold | 47.6 |
-| cavsd2 | trim | 80 | 15 to 21 | ss_cold_sample_9 | 24.5 |
-| cavsd2 | sampler | 4 | 253 to 293 | ss_cold | 17.5 |
-| cavsd2 | offset | 80 | 8 to 20 | tt_sample_7 | 15.1 |
-| cavsd2 | model | 4 | 88 to 210 | ss_cold | 9.9 |
-| cavsd2 | loop1 | 4 | 28 to 139 | ss_cold | 4.8 |
-| cavsd2 | comp | 4 | 54 to 62 | tt | 3.8 |
-| cavsd2 | flow | 1 | 181 to 181 | tt | 3.0 |
-| cavsd2 | fsm | 1 | 119 to 119 | tt | 2.0 |
-| cavsd2 | clkgen | 4 | 17 to 20 | ff_cold | 1.2 |
-| cavsd2 | settle | 4 | 12 to 23 | ff_cold | 1.0 |
-| cavsd2 | switch_ron | 4 | 8 to 10 | ff_cold | 0.6 |
-| cavsd2 | isolation | 1 | 20 to 20 | tt | 0.3 |
-| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.1 |
-| cavsd2 | model (fault reruns) | 4 | 101 to 203 | ota1_narrow_cascode ff_cold | 10.2 |
-| cavsd2 | loop1 (fault reruns) | 4 | 48 to 72 | ota1_long_cascode ss_cold | 4.1 |
-| cavsd2 | fsm (fault reruns) | 1 | 102 to 102 | cal_threshold_unscaled tt | 1.7 |
-| cavsd2 | isolation (fault reruns) | 1 | 19 to 19 | swboot_ignores_cal tt | 0.3 |
-| cavsd2 | total | | | | 147.9 |
-| cavsd2_int1 | settle | 3 | 168 to 507 | ff_cold | 16.0 |
-| cavsd2_int1 | total | | | | 16.0 |
+| cavsd2 | modulator | 4 | 800 to 1146 | ff_cold | 62.0 |
+| cavsd2 | trim | 80 | 18 to 28 | ss_cold_sample_6 | 29.6 |
+| cavsd2 | sampler | 4 | 339 to 354 | ff_cold | 23.1 |
+| cavsd2 | offset | 80 | 9 to 20 | tt_sample_11 | 17.0 |
+| cavsd2 | model | 4 | 94 to 238 | ss_cold | 10.9 |
+| cavsd2 | loop1 | 4 | 41 to 189 | ss_cold | 6.3 |
+| cavsd2 | comp | 4 | 61 to 75 | tt | 4.5 |
+| cavsd2 | flow | 1 | 219 to 219 | tt | 3.6 |
+| cavsd2 | fsm | 1 | 132 to 132 | tt | 2.2 |
+| cavsd2 | clkgen | 4 | 20 to 25 | tt | 1.5 |
+| cavsd2 | settle | 4 | 16 to 36 | ff_cold | 1.4 |
+| cavsd2 | switch_ron | 4 | 10 to 12 | ff_cold | 0.7 |
+| cavsd2 | isolation | 1 | 25 to 25 | tt | 0.4 |
+| cavsd2 | loop2 | 4 | 1 to 2 | ff_cold | 0.1 |
+| cavsd2 | model (fault reruns) | 4 | 113 to 204 | ota1_narrow_cascode ss_cold | 10.6 |
+| cavsd2 | loop1 (fault reruns) | 4 | 48 to 79 | ota1_long_cascode ss_cold | 4.4 |
+| cavsd2 | fsm (fault reruns) | 1 | 105 to 105 | cal_threshold_unscaled tt | 1.8 |
+| cavsd2 | isolation (fault reruns) | 1 | 21 to 21 | swboot_ignores_cal tt | 0.4 |
+| cavsd2 | total | | | | 180.6 |
+| cavsd2_int1 | settle | 3 | 279 to 686 | ss_hot | 26.2 |
+| cavsd2_int1 | total | | | | 26.2 |
 
 ## Running it
 

@@ -425,3 +425,17 @@ devices are not scaled and the circuit is not the kit's. With the trim DAC
 copies taken out it took 51 s, and the operating point moved by 0.4 mV. None
 is used. The sweep stays as built, and the model bench runs OTA1's deck beside
 its other three block simulations.
+
+## CI: the same benches over the budget in one run of three
+
+Three clean-clone runs of `.ci/run` with the same benches read the same figure
+in every row and took 1589 s and 144.4 CPU-minutes (commit 6889abb), 1602 s
+and 147.7 (5ebbffd) and 1892 s and 176.7 (c10648b), against 30 minutes and 150
+CPU-minutes. In the last, every run's own CPU time was about a fifth longer
+(the modulator runs 800 to 1146 s of CPU against 623 to 961 s), and one loop1
+run repeated alone afterwards took 30.5 s against 28.3 s earlier in the day, so
+the machine ran slower; the work itself had not changed. With a margin of 2 to
+6 CPU-minutes the budget does not hold on this machine, and ci_budget stays on
+the pending list. The cuts still open are the largest costs: the modulator's
+transient (about 48 CPU-minutes, where the solver study above kept KLU alone),
+loop1's swing sweep (above) and the 80 trim runs (about 25 CPU-minutes).
