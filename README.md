@@ -35,6 +35,9 @@ run. The three runs took 1589 s and 144.4 CPU-minutes (6889abb), 1602 s and
 CPU time was about a fifth longer for the same work, and one loop1 run repeated
 alone afterwards took 30.5 s against 28.3 s earlier in the day. The margin is
 too thin to hold on this machine, so ci_budget stands on `signoff/pending`.
+The project's CI on commit da44134 passed in 1836 s. A longer step limit for
+the modulator's transient saved a quarter of its longest run but moved the
+common modes by 1.7 to 8.0 mV, so it is not used (design failures notes).
 
 The specification's rows are all met. Beside ci_budget, `signoff/pending` holds
 the stretch row sndr_stretch (84 dB on the model), which gates nothing; the model

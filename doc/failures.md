@@ -439,3 +439,25 @@ the machine ran slower; the work itself had not changed. With a margin of 2 to
 the pending list. The cuts still open are the largest costs: the modulator's
 transient (about 48 CPU-minutes, where the solver study above kept KLU alone),
 loop1's swing sweep (above) and the 80 trim runs (about 25 CPU-minutes).
+
+## Modulator bench: a longer step limit moved the common modes
+
+The modulator's transient at ff_cold is the longest run and sets the CI's wall
+time. Its time points sit at the 0.5 ns step limit for all but the first 10 ns
+after each clock edge (a 14 us probe of the ff_cold deck: 610 points a cycle,
+about 420 of them at the limit). Each setting below was run once on the
+ff_cold deck of the clean-clone run of commit c10648b, three at a time, and the
+deck as built alone, on one thread each; the common modes are the means of int1
+and int2 less vcm after 20 us.
+
+| Setting | Seconds | Decimated value | Start-up (us) | Common modes (mV) |
+|---|---|---|---|---|
+| trapezoidal, 0.5 ns (as built, alone) | 871 | 0.500122 | 9.2255 | 3.25, 3.46 |
+| trapezoidal, 1 ns | 663 | 0.500122 | 9.7145 | 4.92, 11.46 |
+| trapezoidal, xmu 0.45, 1 ns | 684 | 0.5 | 9.2255 | 5.57, 10.45 |
+| trapezoidal, xmu 0.45, 2 ns | 630 | 0.500488 | 9.2255 | 5.22, 7.20 |
+
+Each saves a quarter of the run, and every counted bit matched the DAC drive,
+but the common modes moved by 1.7 to 8.0 mV, more than the settings refused in
+the solver study above. The longer step limit is not used, and the CI budget
+stays on the pending list.
