@@ -37,7 +37,11 @@ alone afterwards took 30.5 s against 28.3 s earlier in the day. The margin is
 too thin to hold on this machine, so ci_budget stands on `signoff/pending`.
 The project's CI on commit da44134 passed in 1836 s. A longer step limit for
 the modulator's transient saved a quarter of its longest run but moved the
-common modes by 1.7 to 8.0 mV, so it is not used (design failures notes).
+common modes by 1.7 to 8.0 mV, so it is not used (design failures notes). A
+clean-clone run of commit d1b395c beside the shared folder read SIGNOFF PASS
+for both configurations with the same figure in every row and all planted
+faults caught, in 2203 s and 203.7 CPU-minutes; the CPU table below comes
+from it.
 
 The specification's rows are all met. Beside ci_budget, `signoff/pending` holds
 the stretch row sndr_stretch (84 dB on the model), which gates nothing; the model
@@ -170,41 +174,41 @@ its second output load), the smallest margin of any row.
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-CPU time by bench of the last clean-clone run (commit c10648b), made from its
+CPU time by bench of the last clean-clone run (commit d1b395c), made from its
 run folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
 build/signoff/cavsd2_int1` (generated). A run's seconds are its wall time beside
 the other runs, or, for the model and modulator benches, which run two ngspice
 processes at a time, and the flow, which runs its tools on two cores, the CPU
 time of their processes (cpu_seconds in the run's log). The drawn core's
 configuration runs at lower priority, so its settle runs' spans are longer than
-their CPU time. The table is therefore an upper bound; `.ci/run` printed 176.7
+their CPU time. The table is therefore an upper bound; `.ci/run` printed 203.7
 CPU-minutes for the whole run, pytest, the layout and its extraction included,
-and 1892 s of wall time. In the run of 6889abb the same table's modulator
-configuration summed to 147.9 minutes and the whole run to 144.4 CPU-minutes.
+and 2203 s of wall time. In the run of 6889abb the whole run took 144.4
+CPU-minutes, and in the run of c10648b 176.7, with the same benches.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 800 to 1146 | ff_cold | 62.0 |
-| cavsd2 | trim | 80 | 18 to 28 | ss_cold_sample_6 | 29.6 |
-| cavsd2 | sampler | 4 | 339 to 354 | ff_cold | 23.1 |
-| cavsd2 | offset | 80 | 9 to 20 | tt_sample_11 | 17.0 |
-| cavsd2 | model | 4 | 94 to 238 | ss_cold | 10.9 |
-| cavsd2 | loop1 | 4 | 41 to 189 | ss_cold | 6.3 |
-| cavsd2 | comp | 4 | 61 to 75 | tt | 4.5 |
-| cavsd2 | flow | 1 | 219 to 219 | tt | 3.6 |
-| cavsd2 | fsm | 1 | 132 to 132 | tt | 2.2 |
-| cavsd2 | clkgen | 4 | 20 to 25 | tt | 1.5 |
-| cavsd2 | settle | 4 | 16 to 36 | ff_cold | 1.4 |
-| cavsd2 | switch_ron | 4 | 10 to 12 | ff_cold | 0.7 |
+| cavsd2 | modulator | 4 | 854 to 1287 | ff_cold | 68.0 |
+| cavsd2 | trim | 80 | 19 to 35 | ss_cold_sample_34 | 34.5 |
+| cavsd2 | sampler | 4 | 332 to 428 | ss_cold | 24.6 |
+| cavsd2 | offset | 80 | 10 to 37 | tt_sample_4 | 22.9 |
+| cavsd2 | model | 4 | 152 to 325 | ss_cold | 15.8 |
+| cavsd2 | loop1 | 4 | 39 to 213 | ss_cold | 6.7 |
+| cavsd2 | comp | 4 | 70 to 79 | ff_cold | 5.1 |
+| cavsd2 | flow | 1 | 230 to 230 | tt | 3.8 |
+| cavsd2 | fsm | 1 | 139 to 139 | tt | 2.3 |
+| cavsd2 | settle | 4 | 20 to 35 | ff_cold | 1.6 |
+| cavsd2 | clkgen | 4 | 19 to 22 | ff_cold | 1.3 |
+| cavsd2 | switch_ron | 4 | 11 to 15 | ff_cold | 0.8 |
 | cavsd2 | isolation | 1 | 25 to 25 | tt | 0.4 |
-| cavsd2 | loop2 | 4 | 1 to 2 | ff_cold | 0.1 |
-| cavsd2 | model (fault reruns) | 4 | 113 to 204 | ota1_narrow_cascode ss_cold | 10.6 |
-| cavsd2 | loop1 (fault reruns) | 4 | 48 to 79 | ota1_long_cascode ss_cold | 4.4 |
-| cavsd2 | fsm (fault reruns) | 1 | 105 to 105 | cal_threshold_unscaled tt | 1.8 |
-| cavsd2 | isolation (fault reruns) | 1 | 21 to 21 | swboot_ignores_cal tt | 0.4 |
-| cavsd2 | total | | | | 180.6 |
-| cavsd2_int1 | settle | 3 | 279 to 686 | ss_hot | 26.2 |
-| cavsd2_int1 | total | | | | 26.2 |
+| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.1 |
+| cavsd2 | model (fault reruns) | 4 | 123 to 248 | ota1_narrow_cascode ff_cold | 12.4 |
+| cavsd2 | loop1 (fault reruns) | 4 | 60 to 80 | ota1_long_cascode ff_cold | 4.7 |
+| cavsd2 | fsm (fault reruns) | 1 | 124 to 124 | cal_threshold_unscaled tt | 2.1 |
+| cavsd2 | isolation (fault reruns) | 1 | 26 to 26 | swboot_ignores_cal tt | 0.4 |
+| cavsd2 | total | | | | 207.6 |
+| cavsd2_int1 | settle | 3 | 363 to 894 | ss_hot | 31.6 |
+| cavsd2_int1 | total | | | | 31.6 |
 
 ## Running it
 

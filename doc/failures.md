@@ -439,6 +439,8 @@ the machine ran slower; the work itself had not changed. With a margin of 2 to
 the pending list. The cuts still open are the largest costs: the modulator's
 transient (about 48 CPU-minutes, where the solver study above kept KLU alone),
 loop1's swing sweep (above) and the 80 trim runs (about 25 CPU-minutes).
+A later clean-clone run of commit d1b395c, with the same benches and the same
+figure in every row, took 2203 s and 203.7 CPU-minutes.
 
 ## Modulator bench: a longer step limit moved the common modes
 
