@@ -459,7 +459,10 @@ and int2 less vcm after 20 us.
 | trapezoidal, xmu 0.45, 1 ns | 684 | 0.5 | 9.2255 | 5.57, 10.45 |
 | trapezoidal, xmu 0.45, 2 ns | 630 | 0.500488 | 9.2255 | 5.22, 7.20 |
 
-Each saves a quarter of the run, and every counted bit matched the DAC drive,
-but the common modes moved by 1.7 to 8.0 mV, more than the settings refused in
-the solver study above. The longer step limit is not used, and the CI budget
-stays on the pending list.
+Each took 21 to 28% less time than the deck as built, which ran alone while
+they ran three at a time, and every counted bit matched the DAC drive. But the
+common modes moved by 1.7 to 8.0 mV, as far as or further than the settings
+refused in the solver study above (0.8 to 3.1 mV). No run at a shorter limit
+than 0.5 ns was made, so which record is nearer the converged answer was not
+established. The longer step limit is not used, and the CI budget stays on the
+pending list.
