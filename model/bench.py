@@ -75,9 +75,9 @@ def read_bits(path, count):
     return bits
 
 
-def model_parameters(folder, env, lanes=2):
+def model_parameters(folder, env, lanes=2, sweep=True):
     """Block simulations and the parameter file made from them."""
-    blocks = simulate(folder, lanes)
+    blocks = simulate(folder, lanes, sweep)
     (Path(folder) / "model_params.txt").write_text(parameters(blocks, float(env["SIGNOFF_TEMP"])))
     print(figures(blocks), flush=True)
     return blocks
@@ -123,9 +123,10 @@ def modulator_bench():
     deck = write_deck(folder, "modulator.sp", "benches/modulator.sp",
                       replacements=[(f".param vinhalf={DC_HALF}", f".param vinhalf={half}")])
     # The block simulations run one after another beside the transient, each in
-    # a folder of its own: two single-threaded ngspice runs at a time.
+    # a folder of its own: two single-threaded ngspice runs at a time. The model
+    # runs held at code 32, so the trim deck skips its code sweep.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(model_parameters, folder, env, 1)
+        blocks = pool.submit(model_parameters, folder, env, 1, False)
         _, seconds = run_ngspice(deck, echo=PROGRESS)
         print(f"transient_seconds = {seconds:.4g}", flush=True)
         code, result = modulator.report(str(folder))

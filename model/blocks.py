@@ -11,7 +11,8 @@ import numpy as np
 from measure.margin import MarginError, phase_margin, read_loop
 from measure.noise import NoiseError, noise_bandwidth, read_density, white_density
 from measure.swing import SwingError, half_gain_swing, read_sweep
-from measure.trim import measure as measure_trim
+from measure.offset import offset as measure_offset
+from measure.trim import MIDDLE as MIDDLE_CODE, measure as measure_trim
 from measure.waves import WaveError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -217,40 +218,56 @@ def int1_step(folder):
     return {"slew": slew, "tau": tau, "settle": settle, "step": step, "seconds": seconds}
 
 
-def trim(folder):
-    """The 64-code offset table from the trim deck, in volts.
+def trim(folder, sweep=True):
+    """The offset table from the trim deck, in volts, by code.
 
     The trim bench runs at the slow corners, where gmin falling by 100 a step
     solves every code. At ff_cold that left three to four codes to source
     stepping, which the post script refuses; gmin falling by 10 a step solved
     every code there in 86 s, and at ss_cold gave the same table in 23 s
     against 20 s. So the model's copy of the deck steps by 10 at every corner.
+
+    Without the sweep only the drift transient runs. Its offset is the table's
+    value at code 32 exactly, which is all that a run held at code 32 reads.
     """
-    deck = write_deck(folder, "trim.sp", "benches/trim.sp",
-                      replacements=[("option noopiter gminfactor=100", "option noopiter gminfactor=10")])
+    if sweep:
+        deck = write_deck(folder, "trim.sp", "benches/trim.sp",
+                          replacements=[("option noopiter gminfactor=100", "option noopiter gminfactor=10")])
+    else:
+        text = (ROOT / "benches/trim.sp").read_text()
+        start = text.find("* DC POINT AT EVERY CODE")
+        end = text.find(".endc", start)
+        if start < 0 or end < 0:
+            raise BlockError("benches/trim.sp: no code sweep section ahead of .endc")
+        deck = write_deck(folder, "trim.sp", "benches/trim.sp", replacements=[(text[start:end], "")])
     _, seconds = run_ngspice(deck)
     try:
+        if not sweep:
+            drift = measure_offset(str(folder / "offset.dat"))
+            return {"offset": {MIDDLE_CODE: drift}, "offset_mv": drift * 1e3, "seconds": seconds}
         figures = measure_trim(str(folder))
     except (WaveError, ValueError, OSError) as error:
         raise BlockError(f"{folder}: {error}") from None
     rows = np.loadtxt(folder / "trim_table.txt", skiprows=1)
-    return {"offset": rows[:, 1] * 1e-3, "offset_mv": figures["offset_mv"], "seconds": seconds}
+    return {"offset": dict(enumerate(rows[:, 1] * 1e-3)), "offset_mv": figures["offset_mv"], "seconds": seconds}
 
 
-def simulate(folder, lanes=2):
+def simulate(folder, lanes=2, sweep=True):
     """Every block simulation at the run's corner, each in a folder of its own.
 
     With two lanes, OTA1's deck (the longest, for its swing sweep) runs beside
     the other three, which run one after another: two single-threaded ngspice
-    runs at a time. With one lane all four run in turn.
+    runs at a time. With one lane all four run in turn. Without the sweep the
+    trim deck gives the offset at code 32 alone.
     """
     folder = Path(folder)
     if lanes == 1:
         return {"ota1": ota1(folder / "ota1"), "ota2": ota2(folder / "ota2"),
-                "step": int1_step(folder / "int1step"), "trim": trim(folder / "trim")}
+                "step": int1_step(folder / "int1step"), "trim": trim(folder / "trim", sweep)}
     with ThreadPoolExecutor(max_workers=1) as pool:
         first = pool.submit(ota1, folder / "ota1")
-        rest = {"ota2": ota2(folder / "ota2"), "step": int1_step(folder / "int1step"), "trim": trim(folder / "trim")}
+        rest = {"ota2": ota2(folder / "ota2"), "step": int1_step(folder / "int1step"),
+                "trim": trim(folder / "trim", sweep)}
         return {"ota1": first.result(), **rest}
 
 
@@ -267,7 +284,7 @@ def parameters(blocks, temperature_c, seed=1):
              f"ota1_flicker {ota1_['flicker']:.6e}"]
     for name, block in (("ota1_gain", ota1_), ("ota2_gain", ota2_)):
         lines += [f"{name} {level:.6f} {gain:.6e}" for level, gain in zip(*block["gain"])]
-    lines += [f"offset {code} {value:.6e}" for code, value in enumerate(trim_["offset"])]
+    lines += [f"offset {code} {value:.6e}" for code, value in sorted(trim_["offset"].items())]
     return "\n".join(lines) + "\n"
 
 

@@ -18,6 +18,8 @@ module cavsd2_model (
   // may run declaration initializers after the initial block that reads the file.
   real vref;
   real offset[64];
+  bit  offset_given[64];             // a table that is given must hold the code in use
+  int  offset_count;
   real int1_init;
   real int2_init;
   int  seed;
@@ -83,7 +85,11 @@ module cavsd2_model (
     comp_offset = 0.0;
     gain1_count = 0;
     gain2_count = 0;
-    for (int i = 0; i < 64; i++) offset[i] = 0.0;
+    for (int i = 0; i < 64; i++) begin
+      offset[i] = 0.0;
+      offset_given[i] = 1'b0;
+    end
+    offset_count = 0;
     spare_ready = 1'b0;
   endtask
 
@@ -139,6 +145,8 @@ module cavsd2_model (
           if (code < 0 || code > 63 || first != code)
             $fatal(1, "cavsd2_model: %s line %0d: no trim code %f", path, number, first);
           offset[code] = second;
+          offset_given[code] = 1'b1;
+          offset_count++;
         end else if (key == "ota1_gain") begin
           if (gain1_count == POINTS)
             $fatal(1, "cavsd2_model: %s line %0d: over %0d gain points", path, number, POINTS);
@@ -322,6 +330,8 @@ module cavsd2_model (
   always @(negedge clk) begin
     real dac, sample1, sample2, ktc1, ktc2, thermal;
     if (!$isunknown(bit_held)) begin
+      if (offset_count > 0 && !offset_given[trim])
+        $fatal(1, "cavsd2_model: the offset table has no trim code %0d", trim);
       dac = bit_held ? vref : -vref;
       ktc1 = ktc1_sigma > 0.0 ? ktc1_sigma * gaussian() : 0.0;
       ktc2 = ktc2_sigma > 0.0 ? ktc2_sigma * gaussian() : 0.0;

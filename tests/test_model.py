@@ -41,6 +41,12 @@ def test_offset_follows_trim_and_is_alone_in_cal(model):
     assert convert(model, table, 0.3, extra=["+cal=1"]).mean() == pytest.approx(0.1, abs=2e-3)
 
 
+def test_table_must_hold_the_code_in_use(model):
+    assert convert(model, "offset 32 0.06\n", 0.3).mean() == pytest.approx(0.6, abs=2e-3)
+    with pytest.raises(BenchError):
+        convert(model, "offset 32 0.06\n", 0.3, extra=["+trim=31"])
+
+
 def test_noise_repeats_with_its_seed(model):
     noisy = "temperature_k 300\nota1_white 2e-6\nota1_nbw 20e6\nota1_flicker 1e-9\n"
     first = convert(model, noisy + "seed 5\n", 0.1, counted=512)
@@ -150,7 +156,7 @@ def test_parameters_carry_every_block_figure():
         "ota1": {"gain": (levels, np.array([100.0, 2000.0, 100.0])), "white": 2e-8, "nbw": 2e7, "flicker": 3e-12},
         "ota2": {"gain": (levels, np.array([90.0, 1500.0, 90.0])), "tau": 7e-9},
         "step": {"settle": 1.15e-7, "tau": 9e-9, "slew": 2.6e7},
-        "trim": {"offset": np.linspace(-0.022, 0.022, 64)},
+        "trim": {"offset": dict(enumerate(np.linspace(-0.022, 0.022, 64)))},
     }
     lines = parameters(blocks, 110.0).splitlines()
     assert "temperature_k 383.15" in lines
@@ -158,6 +164,9 @@ def test_parameters_carry_every_block_figure():
     assert "ota2_gain 0.000000 1.500000e+03" in lines
     assert "offset 63 2.200000e-02" in lines
     assert sum(line.startswith("offset ") for line in lines) == 64
+    blocks["trim"] = {"offset": {32: 1.5e-4}}
+    assert [line for line in parameters(blocks, 110.0).splitlines() if line.startswith("offset ")] == \
+        ["offset 32 1.500000e-04"]
 
 
 def test_deck_takes_header_netlist_and_fails_on_a_missing_line(tmp_path, monkeypatch):

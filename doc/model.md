@@ -49,7 +49,7 @@ loop.
 | Key | Meaning | Default |
 |---|---|---|
 | `vref` | differential DAC reference, V | 0.6 |
-| `offset CODE VOLTS` | input-referred offset at trim code CODE | 0 |
+| `offset CODE VOLTS` | input-referred offset at trim code CODE; once one code is given, a run at a code not given stops with `$fatal` | 0 |
 | `int1_init`, `int2_init` | differential integrator outputs at time zero, V | 0 |
 | `seed` | seed of every noise source | 1 |
 | `period` | clock period for the flicker sections, s | 244.140625e-9 |
@@ -78,7 +78,7 @@ run folder.
 | OTA1 | `benches/loop1.sp`, schematic OTA1 and CMFB1 | gain against output from the p2 swing sweep, white density over 1 to 10 MHz, noise bandwidth of T/(1+T), flicker K fitted to the density below 16 kHz |
 | OTA2 | `benches/loop2.sp` with an offset in its p2 servo and a DC sweep added | gain against output, tau = 1/(2 pi f_c) at the p2 loop crossover |
 | int1 | `benches/model_int1step.sp`, extracted core | slew rate, tau and p2 time from the last full 0.6 V DAC step |
-| trim | `benches/trim.sp` with `measure.trim`, extracted core | offset at each of the 64 codes |
+| trim | `benches/trim.sp` with `measure.trim`, extracted core | offset at each of the 64 codes; in the modulator bench the drift transient alone, which gives the offset at code 32 |
 
 The gain table is floored at a gain of 1, because past the rails the swept gain
 falls into numerical noise about zero.
@@ -90,8 +90,8 @@ falls into numerical noise about zero.
   records 65,536 bits of a 0.3 V tone at bin 37 in `model_bits.txt`. It prints
   the block figures, `final_code`, `cal_cycles` and the `sndr_db` of
   `measure.sndr`.
-- `modulator` runs the transistor deck `benches/modulator.sp` as before, then the
-  block simulations, then the model at trim 32 without calibration on the same
+- `modulator` runs the transistor deck `benches/modulator.sp` as before, with
+  the block simulations beside it, then the model at trim 32 without calibration on the same
   0.3 V input over the same 256 counted cycles, and prints
   `model_gap_pct` = |model - transistors| x 100 of the sinc2 values.
 - `make spectrum` runs the model bench at tt and plots its spectrum in
