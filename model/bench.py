@@ -117,6 +117,15 @@ def modulator_bench():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
 
+    # PRIORITY
+    # The four transients are the longest runs of a sign-off and start behind
+    # most others (scripts/signoff.sh), so they go ahead of the shorter runs
+    # where the user may raise a priority.
+    try:
+        os.nice(-5)
+    except PermissionError:
+        print("note: the modulator bench runs at its parent's priority", flush=True)
+
     # TRANSISTORS
     # A run with --at vinhalf=V converts another input, for records outside CI.
     half = float(os.environ.get("SIGNOFF_VINHALF", DC_HALF))

@@ -221,11 +221,12 @@ def int1_step(folder):
 def trim(folder, sweep=True):
     """The offset table from the trim deck, in volts, by code.
 
-    The trim bench runs at the slow corners, where gmin falling by 100 a step
-    solves every code. At ff_cold that left three to four codes to source
-    stepping, which the post script refuses; gmin falling by 10 a step solved
-    every code there in 86 s, and at ss_cold gave the same table in 23 s
-    against 20 s. So the model's copy of the deck steps by 10 at every corner.
+    The trim bench runs at the slow corners with gmin falling by 100 a step. At
+    ff_cold that left three to four codes of the dc sweep, which the deck used
+    before its transient sweep, to source stepping, which the post script
+    refuses. With gmin falling by 10 a step every code was solved there, and
+    the transient sweep was checked at ff_cold that way, so the model's copy of
+    the deck steps by 10 at every corner.
 
     Without the sweep only the drift transient runs. Its offset is the table's
     value at code 32 exactly, which is all that a run held at code 32 reads.

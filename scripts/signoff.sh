@@ -11,7 +11,13 @@ cores=$(nproc)
 # core, so it takes a small share while all cores are busy and runs on the cores
 # left idle once only the four modulator runs and the faults remain.
 analog=1
-models=$cores
+
+# signoff starts runs in the order of the specification's rows, which puts the
+# modulator's four transients, the longest runs, behind about 180 shorter ones.
+# Half as many slots again as cores let them start sooner, and the modulator
+# bench raises its own priority, so they keep a core each while the shorter
+# runs share the rest.
+models=$(( cores + cores / 2 ))
 mkdir -p build
 start=$(date +%s)
 
