@@ -466,3 +466,80 @@ refused in the solver study above (0.8 to 3.1 mV). No run at a shorter limit
 than 0.5 ns was made, so which record is nearer the converged answer was not
 established. The longer step limit is not used, and the CI budget stays on the
 pending list.
+
+## Trim bench: the dc sweep solved every code from the start
+
+Each of the 64 DC points of the trim deck's code sweep fell back to gmin
+stepping, even with the code unchanged from the point before. In ngspice 45 a
+dc sweep costs as many iterations at each point as a separate op (a one-point
+sweep cost exactly an op, and itl2 of 300 or 1000 gave the same total), so no
+point starts from the one before, and from the junction defaults Newton does not
+converge on this circuit within itl1. gmin, rshunt, abstol, the Sparse solver
+in place of KLU and resistors in place of the hold switches changed nothing.
+A .nodeset on every node but the trim DAC's at the code-32 levels solved every
+code directly, but those levels are known only at run time.
+
+The codes are now stepped through a transient of 0.25 s backward-Euler steps
+at one code a second, with the clock and bit sources held at their time-zero
+levels, and the last point of each code is its DC point. The bits are taken from
+the code rounded to an integer, because the earlier floor() form changed the
+bits up to 0.03 of a code apart and a ramp point between them read as code 31.
+On the decks of the clean-clone run of 05a639e (ss_cold sample 6, ss_hot
+sample 17, the model bench's copy at ff_cold), each run once, one or two at a
+time:
+
+| Deck | Iterations, op and sweep, dc | Transient sweep | Largest offset difference |
+|---|---|---|---|
+| ss_cold sample 6 | 16,408 | 3,612 | 0.015 nV |
+| ss_hot sample 17 | 15,043 | 3,694 | 0.013 nV |
+| ff_cold, model copy | 85,583 | 20,834 | 18 nV |
+
+At ss_cold and ss_hot the post script's table and calibration were identical
+to the dc sweep's. Steps of 50 s or more stalled Newton at ff_cold, and with two
+points a code the offsets were up to 0.14 uV off.
+
+## Drift transients: a longer step limit
+
+The drift transient of the offset and trim decks (3.11 us, KLU) ran at a 2 ns
+step limit. Each setting below was run once on three offset decks of the
+clean-clone run of 05a639e (tt samples 4 and 21, ss_cold sample 9), two at a
+time; the differences are against the as-built records.
+
+| Setting | Iterations against 2 ns | offset_mv | int1 at the counted edges |
+|---|---|---|---|
+| 6 ns | -20 to -23% | within 0.31 uV | within 3.5 uV |
+| 8 ns | -23 to -25% | within 0.45 uV | within 5.4 uV |
+| 10 to 24 ns (tt sample 4) | -25 to -26% | up to 4.4 uV | up to 48 uV |
+| 1 ns (tt sample 4) | +34% | 11.6 uV | 56 uV |
+| trtol 8 at 8 ns | -27 to -34% | up to 6.9 uV | up to 39 uV |
+| trtol 3.5 to 14 (tt sample 4), trtol 8 at 12 ns | | up to 5.8 uV | |
+| gear, or xmu 0.40 to 0.495 | +77%, or up to -9% | up to 3.8 uV | up to 20 uV |
+| chgtol 3e-14 or 1e-13 | | 4.0, 7.2 uV | 32, 78 uV |
+| 500 ps bench edges | -3% | 2.3 uV | |
+
+The errors of the longer limits and of trtol build up over the counted cycles,
+and the as-built record is itself about 12 uV from the 1 ns one at tt sample 4,
+so every offset here carries a few microvolts of step error, against limits of
+a millivolt or more. The decks now run at 6 ns. The operating point by a
+.nodeset cut its iterations from 343 to 22 but moved int1 at every edge by up to
+54 uV, and is not used.
+
+## loop1: what makes the swing sweep's points fail
+
+A cut-down loop1 deck of the bias, OTA1, the servo and the common-mode hold
+solved every sweep point directly; adding CMFB1 or the trim DAC brought the
+failure back. Within CMFB1 the trigger is the off share transmission gate on
+OTA1's output when its far side is held at a fixed level, while a 1e13 Ohm
+resistor in its place converges. Tolerances from reltol 1e-2 down, abstol 1e-9
+to 1e-3, itl2 200 or 400, inductor holds replaced by 0 V sources and the servos
+by linear sources all left every point failing; pivrel 0.9 saved 9% at ss_cold
+and 12% at ss_hot with the same swing and A0 and is not used. KLU failed the
+first point. Each was run once on the ss_cold and ss_hot decks of the
+clean-clone run of 05a639e.
+
+## Modulator: device bypass moved the record
+
+`option bypass=1` on the modulator deck at ff_cold of the clean-clone run of
+05a639e, stopped at 8 us, took 73.6 s against 90.8 s, both runs side by side.
+But the records parted: the clock differed by up to 0.31 V at an edge, int1's
+common mode by up to 0.23 V, and the bits by whole levels. It is not used.
