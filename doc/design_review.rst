@@ -143,8 +143,9 @@ The figures given for the fixes come from the sign-off run of the README
        load, a bench bit from standard cells and cal high, from bench
        switches that preset cmc and the summing nodes (8 to 11 s a run in
        the sign-off run). The input reversal has its own one-run bench. The
-       trim bench takes its 64 DC points with faster gmin stepping (14 to
-       26 s a sample). The modulator counts the 256 cycles after start-up
+       trim bench takes its 64 DC points from a transient of long
+       backward-Euler steps, each code from the one before, where a dc sweep
+       solved every point from the start by gmin stepping. The modulator counts the 256 cycles after start-up
        in a 74 us record and runs on KLU (10.8 to 15.4 minutes a run). The
        two configurations run at the same time. The sign-off run took 1657 s
        of wall time and about 143 CPU-minutes.

@@ -88,10 +88,21 @@ Changes in this release:
 - The model bench runs OTA1's deck beside its other three block simulations,
   and the modulator bench runs its block simulations beside the transistor
   transient, two single-threaded ngspice runs at a time; their copy of the
-  trim deck lowers gmin by 10 a step, which solves every code at ff_cold.
-- `scripts/signoff.sh` gives the modulator's configuration every core and runs
-  the drawn core's beside it at lower priority; `.ci/run` prints the CPU time
-  of all that it ran.
+  trim deck lowers gmin by 10 a step for its operating points at ff_cold. The
+  modulator bench's model runs at code 32, so its copy of the trim deck runs
+  the drift transient alone, and the model stops on a trim code that a given
+  offset table lacks.
+- The trim deck takes its 64 codes from a transient of 0.25 s backward-Euler
+  steps, each code solved from the one before, in about a quarter of the
+  iterations of the dc sweep, which solved every code from the start by gmin
+  stepping; the offsets agree within 18 nV (design failures notes). The drift
+  transients of the offset and trim decks run at a 6 ns step limit in place
+  of 2 ns, which moved the offsets of three samples by 0.31 uV or less.
+- `scripts/signoff.sh` gives the modulator's configuration half as many run
+  slots again as cores, and the modulator bench raises its own priority, so
+  that its four transients, which signoff starts behind most other runs, keep a
+  core each. The drawn core's configuration runs beside it at lower priority;
+  `.ci/run` prints the CPU time of all that it ran.
 
 ## Block diagram
 
