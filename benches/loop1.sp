@@ -15,7 +15,7 @@ loop1: OTA1 and CMFB1 loop gain, swing and noise in the p2 and p1 integrator con
 * unity-gain servo holds the summing nodes at vcmi the same way. Inductors, not large
 * resistors, because junction leakage on cmc drops volts across a teraohm. Both paths
 * are noiseless and open above a few hertz. The servo adds v(offset) to the
-* differential input, so a DC sweep of it walks the output across its swing.
+* differential input, so stepping it walks the output across its swing.
 
 * SUPPLY, REFERENCES, CLOCK LEVELS
 Vdd vdd 0 {vdd}
@@ -31,7 +31,7 @@ Vhi hisrc 0 {vdd}
 Vlo losrc 0 0
 Rhi hisrc hi 100
 Rlo losrc lo 100
-Voffset offset 0 0
+Voffset offset 0 dc 0 pwl(0 0 1 0) $ staircase set by the swing sweep
 
 * P2 CONFIGURATION
 Vdd_bias2 vdd vddb2 0
@@ -322,11 +322,67 @@ wrdata loop1_noise_p2.dat inoise_spectrum
 * The input is the difference of two nodes near 0.45 V at 1/A0 of the output, so
 * the tolerance is tightened for its derivative. At reltol 1e-5 single points of
 * vid lay up to 5.6 uV off, enough to put the half-gain point one step early.
+* A dc sweep solved every point from the start, as the trim deck's did, and all
+* 81 points went to gmin stepping (145,000 iterations at ss_cold). The offset is
+* stepped instead through a transient, one value a second in steps of 0.25 s, so
+* that Newton starts each point from the one before, and the last point on each
+* value is taken as its DC point. Backward Euler is used because trapezoidal
+* steps this long ring, and trtol is raised so that the truncation check does
+* not cut the steps back to the circuit's settling. On the decks of the
+* clean-clone run of 05a639e every point lay within 0.11 uV of the dc sweep's
+* at tt, ss_hot, ss_cold and ff_cold, in 3 to 10% of its iterations.
 alter vdp2 acmag = 0
 option reltol=1e-6 vntol=1e-10
-dc voffset -1.2 1.2 0.03
-let vid = v(gp2) - v(gn2)
-let vod = v(outp2) - v(outn2)
-wrdata loop1_swing_p2.dat vid vod
+
+* HOLDS AS SHORTS
+* At 1e12 H the holds would keep their currents through the transient, so they are
+* cut to 1 uH, which holds the same DC node voltages at these steps.
+alter lcm2 = 1u
+alter lsp2 = 1u
+alter lsn2 = 1u
+alter lcm1 = 1u
+alter lsp1 = 1u
+alter lsn1 = 1u
+
+* OFFSET STAIRCASE, -1.2 V TO 1.2 V IN 30 MV STEPS
+set stairs = ( 0 -1.2 0.75 -1.2 )
+let k = 1
+while k < 81
+  let level = (3*k - 120)/100
+  let hold = k + 0.75
+  set stairs = ( $stairs $&k $&level $&hold $&level )
+  let k = k + 1
+end
+alter @voffset[pwl] = [ $stairs ]
+option noopiter gminfactor=100 method=gear maxord=1 trtol=1e9
+tran 0.25 80.75 0 0.25
+
+* LAST POINT ON EVERY VALUE
+let points = vector(81) * 0
+let offsets = vector(81)
+let inputs = vector(81)
+let outputs = vector(81)
+let i = 0
+while i < length(time)
+  let k = floor((v(offset)[i] + 1.2)/0.03 + 0.5)
+  if abs(v(offset)[i] - (3*k - 120)/100) < 1e-9
+    let points[k] = points[k] + 1
+    let offsets[k] = v(offset)[i]
+    let inputs[k] = v(gp2)[i] - v(gn2)[i]
+    let outputs[k] = v(outp2)[i] - v(outn2)[i]
+  end
+  let i = i + 1
+end
+
+if vecmin(points) < 3
+  echo "Error: a swing value has fewer than three time points, loop1_swing_p2.dat is not written"
+else
+  set sweep = $curplot
+  setplot new
+  let voffset = {$sweep}.offsets
+  let vid = {$sweep}.inputs
+  let vod = {$sweep}.outputs
+  wrdata loop1_swing_p2.dat vid vod
+end
 .endc
 .end

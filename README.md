@@ -97,7 +97,10 @@ Changes in this release:
   iterations of the dc sweep, which solved every code from the start by gmin
   stepping; the offsets agree within 18 nV (design failures notes). The drift
   transients of the offset and trim decks run at a 6 ns step limit in place
-  of 2 ns, which moved the offsets of three samples by 0.31 uV or less.
+  of 2 ns, which moved the offsets of four samples at the slow corners and tt
+  by 0.31 uV or less and the model bench's at ff_cold by 9.8 uV. The swing
+  sweeps of loop1 and of the model's OTA2 deck step the same way, in 3 to 10%
+  of the iterations, with the same swing and A0.
 - `scripts/signoff.sh` gives the modulator's configuration half as many run
   slots again as cores, and the modulator bench raises its own priority, so
   that its four transients, which signoff starts behind most other runs, keep a

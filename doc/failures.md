@@ -520,11 +520,24 @@ time; the differences are against the as-built records.
 The errors of the longer limits and of trtol build up over the counted cycles,
 and the as-built record is itself about 12 uV from the 1 ns one at tt sample 4,
 so every offset here carries a few microvolts of step error, against limits of
-a millivolt or more. The decks now run at 6 ns. The operating point by a
+a millivolt or more. The decks now run at 6 ns. Checked afterwards, the trim
+deck's drift at ss_hot sample 17 moved by 0.2 uV, and the model bench's copy at
+ff_cold (nominal, the netlist of the same run) by 9.8 uV, from 0.3215 to
+0.3313 mV, in 45 s against 46 s, so at ff_cold the longer limit saves nothing
+and moves the offset most. The operating point by a
 .nodeset cut its iterations from 343 to 22 but moved int1 at every edge by up to
 54 uV, and is not used.
 
 ## loop1: what makes the swing sweep's points fail
+
+The swing sweeps of loop1 and of the model's OTA2 deck now step the offset
+through a transient of 0.25 s backward-Euler steps, as the trim deck steps its
+codes, with the 1e12 H holds cut to 1 uH for it. On the decks of the
+clean-clone run of 05a639e every point of loop1 lay within 0.11 uV of the dc
+sweep's, with the same swing_v and A0 to their printed digits, at 3 to 10% of
+its iterations (3,958 against 144,824 at ss_cold); OTA2's agreed within
+0.025 uV. Before that cure was found, the trigger of the failing points was
+looked for as below.
 
 A cut-down loop1 deck of the bias, OTA1, the servo and the common-mode hold
 solved every sweep point directly; adding CMFB1 or the trim DAC brought the
