@@ -176,7 +176,7 @@ The figures given for the fixes come from the sign-off run of the README
        to 8.0 to 8.7 us over the corners. In the sign-off run loop1 reads
        0.4575 V at ss_hot and 0.52 to 0.56 V at the other corners, with A0
        65.4 to 66.1 dB.
-     - project row ota1_swing (loop1 DC sweep), every corner.
+     - project row ota1_swing (loop1 swing sweep), every corner.
    * - D4
      - At ff_cold the bootstrap's edges put 2.12 V across the release gate
        and 2.09 V gate to drain on the bottom-plate switch.

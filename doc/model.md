@@ -76,7 +76,7 @@ run folder.
 | Block | Deck | Figures taken |
 |---|---|---|
 | OTA1 | `benches/loop1.sp`, schematic OTA1 and CMFB1 | gain against output from the p2 swing sweep, white density over 1 to 10 MHz, noise bandwidth of T/(1+T), flicker K fitted to the density below 16 kHz |
-| OTA2 | `benches/loop2.sp` with an offset in its p2 servo and a DC sweep added | gain against output, tau = 1/(2 pi f_c) at the p2 loop crossover |
+| OTA2 | `benches/loop2.sp` with an offset in its p2 servo and a swing sweep added | gain against output, tau = 1/(2 pi f_c) at the p2 loop crossover |
 | int1 | `benches/model_int1step.sp`, extracted core | slew rate, tau and p2 time from the last full 0.6 V DAC step |
 | trim | `benches/trim.sp` with `measure.trim`, extracted core | offset at each of the 64 codes; in the modulator bench the drift transient alone, which gives the offset at code 32 |
 
