@@ -279,7 +279,12 @@ failure notes, the pending list) with one clean-clone CI run of commit
        with the OTA1 of this release (E4). Later clean-clone runs of the
        same benches took 1602 s and 147.7 CPU-minutes (5ebbffd) and 1892 s
        and 176.7 CPU-minutes (c10648b, on a slower machine state), so the
-       budget is not held in every run and stays on the pending list.
+       budget is not held in every run and stays on the pending list. The
+       trim deck's codes and the swing sweeps now run as transients of long
+       steps, the drift transients at a 6 ns step limit, and the modulator
+       runs start sooner and ahead of the rest; the sign-off run of commit
+       3ab5853 took 1624 s and 154.2 CPU-minutes, so the wall time holds and
+       the CPU time misses by 4.2 CPU-minutes.
      - row settle in both configurations; ``.ci/run`` wall and CPU time
        (it prints both) and the README's CPU table.
    * - E2

@@ -18,34 +18,32 @@ datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 ## State of this release
 
-The *sign-off run* is one `bash .ci/run` on a clean clone of commit 6889abb
+The *sign-off run* is one `bash .ci/run` on a clean clone of commit 3ab5853
 beside the shared folder, with an empty HOME, on 8 cores. Both configurations
 read SIGNOFF PASS: the modulator's (39 of 39 rows, the lock compared, all four
 of its planted faults caught) and the drawn core's (DRC, LVS, extraction, its
 rows and its layout fault). Every figure in this README and in the datasheet
-comes from that run unless it names another. Two later clean-clone runs of the
-same benches read SIGNOFF PASS with the same figure in every row: commit
-5ebbffd beside the shared folder, and commit c10648b (`git clone -q .
-/tmp/cavsd2-ci`, with no shared folder beside it, so the lock was not
-compared there).
+comes from that run unless it names another. It took 1624 s and 154.2
+CPU-minutes, so the CI budget of 30 minutes and 150 CPU-minutes on 8 cores
+holds for wall time and misses by 4.2 CPU-minutes, and ci_budget stands on
+`signoff/pending`.
 
-The CI budget of 30 minutes and 150 CPU-minutes on 8 cores is not met in every
-run. The three runs took 1589 s and 144.4 CPU-minutes (6889abb), 1602 s and
-147.7 (5ebbffd), and 1892 s and 176.7 (c10648b); in the last every run's own
-CPU time was about a fifth longer for the same work, and one loop1 run repeated
-alone afterwards took 30.5 s against 28.3 s earlier in the day. The margin is
-too thin to hold on this machine, so ci_budget stands on `signoff/pending`.
-The project's CI on commit da44134 passed in 1836 s. A longer step limit for
-the modulator's transient saved a quarter of its longest run but moved the
-common modes by 1.7 to 8.0 mV, so it is not used (design failures notes). A
-clean-clone run of commit d1b395c beside the shared folder read SIGNOFF PASS
-for both configurations with the same figure in every row and all planted
-faults caught, in 2203 s and 203.7 CPU-minutes; the CPU table below comes
-from it.
+Earlier clean-clone runs with the dc sweeps and the 2 ns drift step read
+SIGNOFF PASS with the same figure in every row as one another: 1589 s and
+144.4 CPU-minutes (6889abb), 1602 s and 147.7 (5ebbffd), 1892 s and 176.7
+(c10648b) and 2203 s and 203.7 (d1b395c); the CPU time of the same work rose
+from run to run on this machine. Against the clean-clone run of 05a639e, with
+the same benches as those, the sign-off run's 160 drift offsets moved by a
+median of 0.6 uV and at most 16.2 uV (trim, ss_hot sample 20), the trim steps
+not at all, and its sndr figures by 0.01 to 1.02 dB: the model's SNDR from
+one record changes by up to 1.5 dB when a block parameter moves by 1 nV of
+offset or 0.01% of gain, so its figure carries that spread (design failures
+notes). A longer step limit for the modulator's transient saved 21 to 28% of
+its longest run but moved the common modes by 1.7 to 8.0 mV, so it is not used.
 
 The specification's rows are all met. Beside ci_budget, `signoff/pending` holds
 the stretch row sndr_stretch (84 dB on the model), which gates nothing; the model
-reads 80.71 to 81.42 dB over the corners, and quantization and kT/C noise alone
+reads 81.14 to 82.34 dB over the corners, and quantization and kT/C noise alone
 allow about 82 dB at -6 dBFS.
 
 Changes in this release:
@@ -79,7 +77,7 @@ Changes in this release:
   crossings (the third of three recorded attempts, corner crossings notes). It
   is drawn into the core, and loop1's swing sweep runs at reltol 1e-6.
 - The settle deck starts from the offset bench's preset state, six cycles
-  before the step, and takes 12 to 23 s a run in the sign-off run.
+  before the step, and took 12 to 23 s a run in the clean-clone run of 6889abb.
 - Two planted faults come with the new parts: ota1_narrow_cascode (a model
   figure, sndr) and cal_threshold_unscaled (the FSM, fsm_bench).
 - `make layout` writes Magic's output to build/layout/magic.log.
@@ -97,8 +95,8 @@ Changes in this release:
   iterations of the dc sweep, which solved every code from the start by gmin
   stepping; the offsets agree within 18 nV (design failures notes). The drift
   transients of the offset and trim decks run at a 6 ns step limit in place
-  of 2 ns, which moved the offsets of four samples at the slow corners and tt
-  by 0.31 uV or less and the model bench's at ff_cold by 9.8 uV. The swing
+  of 2 ns; over the 160 samples of the sign-off run the offsets moved by a
+  median of 0.6 uV and at most 16.2 uV, against limits of 1 mV and more. The swing
   sweeps of loop1 and of the model's OTA2 deck step the same way, in 3 to 10%
   of the iterations, with the same swing and A0.
 - `scripts/signoff.sh` gives the modulator's configuration half as many run
@@ -147,11 +145,11 @@ its second output load), the smallest margin of any row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Tag |
 |---|---|---|---|---|---|---|
-| sndr (dB) | ≥ 78 | 80.84 | 80.71 | 81.42 | 81.34 | model |
-| sndr_stretch (dB) | ≥ 84 | 80.84 | 80.71 | 81.42 | 81.34 | model |
-| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.304 to 1.758 |  | -1.346 to 1.731 |  | extracted |
-| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  | -0.3549 to 0.3706 | -0.269 to 0.378 |  | extracted + model |
-| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  | 0.004 to 0.4999 | 0.0002 to 0.5776 |  | extracted + model |
+| sndr (dB) | ≥ 78 | 81.86 | 81.14 | 82.34 | 81.35 | model |
+| sndr_stretch (dB) | ≥ 84 | 81.86 | 81.14 | 82.34 | 81.35 | model |
+| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.304 to 1.758 |  | -1.343 to 1.729 |  | extracted |
+| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  | -0.3544 to 0.3704 | -0.2696 to 0.3774 |  | extracted + model |
+| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  | 0.0038 to 0.4997 | 0.0008 to 0.5768 |  | extracted + model |
 | cal_cycles (cycles), 40 samples | ≤ 25000 at ss_hot, ss_cold |  | 24800 to 24800 | 24800 to 24800 |  | extracted + model |
 | settle (mV) | ≤ 1 | 0.0208 | 0.8989 | 0.0492 | 0.0068 | extracted |
 | sfdr_switch (dB) | ≥ 80 | 125.2 | 119.1 | 121.3 | 114.4 | extracted |
@@ -188,41 +186,42 @@ its second output load), the smallest margin of any row.
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-CPU time by bench of the last clean-clone run (commit d1b395c), made from its
-run folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
+CPU time by bench of the sign-off run (commit 3ab5853), made from its run
+folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
 build/signoff/cavsd2_int1` (generated). A run's seconds are its wall time beside
 the other runs, or, for the model and modulator benches, which run two ngspice
 processes at a time, and the flow, which runs its tools on two cores, the CPU
-time of their processes (cpu_seconds in the run's log). The drawn core's
-configuration runs at lower priority, so its settle runs' spans are longer than
-their CPU time. The table is therefore an upper bound; `.ci/run` printed 203.7
-CPU-minutes for the whole run, pytest, the layout and its extraction included,
-and 2203 s of wall time. In the run of 6889abb the whole run took 144.4
-CPU-minutes, and in the run of c10648b 176.7, with the same benches.
+time of their processes (cpu_seconds in the run's log). With 12 run slots on 8
+cores and the modulator runs ahead of the rest, a deck's span is longer than
+its CPU time (the sampler's 609 to 643 s against 332 to 428 s with 8 slots),
+and the drawn core's configuration runs at lower priority, so its settle runs'
+spans are longer still. The table is therefore an upper bound; `.ci/run`
+printed 154.2 CPU-minutes for the whole run, pytest, the layout and its
+extraction included, and 1624 s of wall time.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 854 to 1287 | ff_cold | 68.0 |
-| cavsd2 | trim | 80 | 19 to 35 | ss_cold_sample_34 | 34.5 |
-| cavsd2 | sampler | 4 | 332 to 428 | ss_cold | 24.6 |
-| cavsd2 | offset | 80 | 10 to 37 | tt_sample_4 | 22.9 |
-| cavsd2 | model | 4 | 152 to 325 | ss_cold | 15.8 |
-| cavsd2 | loop1 | 4 | 39 to 213 | ss_cold | 6.7 |
-| cavsd2 | comp | 4 | 70 to 79 | ff_cold | 5.1 |
-| cavsd2 | flow | 1 | 230 to 230 | tt | 3.8 |
-| cavsd2 | fsm | 1 | 139 to 139 | tt | 2.3 |
-| cavsd2 | settle | 4 | 20 to 35 | ff_cold | 1.6 |
-| cavsd2 | clkgen | 4 | 19 to 22 | ff_cold | 1.3 |
-| cavsd2 | switch_ron | 4 | 11 to 15 | ff_cold | 0.8 |
-| cavsd2 | isolation | 1 | 25 to 25 | tt | 0.4 |
-| cavsd2 | loop2 | 4 | 1 to 1 | ff_cold | 0.1 |
-| cavsd2 | model (fault reruns) | 4 | 123 to 248 | ota1_narrow_cascode ff_cold | 12.4 |
-| cavsd2 | loop1 (fault reruns) | 4 | 60 to 80 | ota1_long_cascode ff_cold | 4.7 |
-| cavsd2 | fsm (fault reruns) | 1 | 124 to 124 | cal_threshold_unscaled tt | 2.1 |
-| cavsd2 | isolation (fault reruns) | 1 | 26 to 26 | swboot_ignores_cal tt | 0.4 |
-| cavsd2 | total | | | | 207.6 |
-| cavsd2_int1 | settle | 3 | 363 to 894 | ss_hot | 31.6 |
-| cavsd2_int1 | total | | | | 31.6 |
+| cavsd2 | modulator | 4 | 762 to 1107 | ff_cold | 56.9 |
+| cavsd2 | sampler | 4 | 609 to 643 | ss_cold | 41.7 |
+| cavsd2 | trim | 80 | 15 to 36 | ss_hot_sample_26 | 32.0 |
+| cavsd2 | offset | 80 | 9 to 31 | tt_sample_6 | 24.2 |
+| cavsd2 | comp | 4 | 132 to 200 | tt | 11.2 |
+| cavsd2 | model | 4 | 79 to 137 | ff_cold | 6.3 |
+| cavsd2 | fsm | 1 | 272 to 272 | tt | 4.5 |
+| cavsd2 | flow | 1 | 246 to 246 | tt | 4.1 |
+| cavsd2 | loop1 | 4 | 29 to 72 | ss_cold | 3.3 |
+| cavsd2 | settle | 4 | 26 to 103 | ff_cold | 3.1 |
+| cavsd2 | clkgen | 4 | 39 to 49 | tt | 2.8 |
+| cavsd2 | switch_ron | 4 | 20 to 33 | tt | 1.7 |
+| cavsd2 | isolation | 1 | 67 to 67 | tt | 1.1 |
+| cavsd2 | loop2 | 4 | 2 to 3 | ff_cold | 0.1 |
+| cavsd2 | model (fault reruns) | 4 | 69 to 109 | ota1_narrow_cascode ff_cold | 5.3 |
+| cavsd2 | fsm (fault reruns) | 1 | 138 to 138 | cal_threshold_unscaled tt | 2.3 |
+| cavsd2 | loop1 (fault reruns) | 4 | 14 to 19 | ota1_long_cascode ss_cold | 1.1 |
+| cavsd2 | isolation (fault reruns) | 1 | 27 to 27 | swboot_ignores_cal tt | 0.5 |
+| cavsd2 | total | | | | 202.2 |
+| cavsd2_int1 | settle | 3 | 134 to 814 | ss_hot | 28.6 |
+| cavsd2_int1 | total | | | | 28.6 |
 
 ## Running it
 

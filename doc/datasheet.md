@@ -68,9 +68,10 @@ model that the calibration and SNDR figures come from.
 
 Every row of the specification, and the project's own rows, at each corner
 that the row is judged at, from the sign-off run: one clean-clone `bash
-.ci/run` of commit 6889abb on 8 cores, which read SIGNOFF PASS for both the
-modulator's and the drawn core's configurations. The table is made by
-`python3 scripts/datasheet_table.py "sign-off run of 6889abb"
+.ci/run` of commit 3ab5853 on 8 cores, beside the shared folder with an empty
+HOME, which read SIGNOFF PASS for both the modulator's and the drawn core's
+configurations. The table is made by
+`python3 scripts/datasheet_table.py "sign-off run of 3ab5853"
 build/signoff/cavsd2` from that run's spec/values.csv (generated). A single
 run gives the typical figure; rows over mismatch samples give the lowest and
 highest of their 40 samples. The margin is the worst distance inside the
@@ -92,121 +93,121 @@ the reset test of the FSM in Icarus; *routed layout* the FSM's stock OpenROAD
 flow on sky130hd with OpenSTA at the slow and fast Liberty and a 5% derate.
 
 sndr_stretch is the specification's stretch goal, which gates nothing; the
-model reads 2.6 to 3.3 dB under it. Quantization and kT/C noise alone allow
+model reads 1.66 to 2.86 dB under it. Quantization and kT/C noise alone allow
 about 82 dB at -6 dBFS.
 
 | Parameter | Corner | Min | Typ | Max | Limit | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| sndr (dB) | tt | | 80.84 | | ≥ 78 | 2.84 | model | sign-off run of 6889abb |
-| sndr (dB) | ss_hot | | 80.71 | | ≥ 78 | 2.71 | model | sign-off run of 6889abb |
-| sndr (dB) | ss_cold | | 81.42 | | ≥ 78 | 3.42 | model | sign-off run of 6889abb |
-| sndr (dB) | ff_cold | | 81.34 | | ≥ 78 | 3.34 | model | sign-off run of 6889abb |
-| sndr_stretch (dB), stretch | tt | | 80.84 | | ≥ 84 | -3.16 | model | sign-off run of 6889abb |
-| sndr_stretch (dB), stretch | ss_hot | | 80.71 | | ≥ 84 | -3.29 | model | sign-off run of 6889abb |
-| sndr_stretch (dB), stretch | ss_cold | | 81.42 | | ≥ 84 | -2.58 | model | sign-off run of 6889abb |
-| sndr_stretch (dB), stretch | ff_cold | | 81.34 | | ≥ 84 | -2.66 | model | sign-off run of 6889abb |
-| offset_pre (mV) | tt | -1.304 | | 1.758 | -18 to 18 at tt, ss_cold | 16.24 | extracted | sign-off run of 6889abb |
-| offset_pre (mV) | ss_cold | -1.346 | | 1.731 | -18 to 18 at tt, ss_cold | 16.27 | extracted | sign-off run of 6889abb |
-| offset_cal (mV) | ss_hot | -0.3549 | | 0.3706 | -1 to 1 at ss_hot, ss_cold | 0.6294 | extracted + model | sign-off run of 6889abb |
-| offset_cal (mV) | ss_cold | -0.269 | | 0.378 | -1 to 1 at ss_hot, ss_cold | 0.622 | extracted + model | sign-off run of 6889abb |
-| cal_steps (steps) | ss_hot | 0.004 | | 0.4999 | ≤ 1 at ss_hot, ss_cold | 0.5001 | extracted + model | sign-off run of 6889abb |
-| cal_steps (steps) | ss_cold | 0.0002 | | 0.5776 | ≤ 1 at ss_hot, ss_cold | 0.4224 | extracted + model | sign-off run of 6889abb |
-| cal_cycles (cycles) | ss_hot | 24800 | | 24800 | ≤ 25000 at ss_hot, ss_cold | 200 | extracted + model | sign-off run of 6889abb |
-| cal_cycles (cycles) | ss_cold | 24800 | | 24800 | ≤ 25000 at ss_hot, ss_cold | 200 | extracted + model | sign-off run of 6889abb |
-| settle (mV) | tt | | 0.0208 | | ≤ 1 | 0.9792 | extracted | sign-off run of 6889abb |
-| settle (mV) | ss_hot | | 0.8989 | | ≤ 1 | 0.1011 | extracted | sign-off run of 6889abb |
-| settle (mV) | ss_cold | | 0.0492 | | ≤ 1 | 0.9508 | extracted | sign-off run of 6889abb |
-| settle (mV) | ff_cold | | 0.0068 | | ≤ 1 | 0.9932 | extracted | sign-off run of 6889abb |
-| sfdr_switch (dB) | tt | | 125.2 | | ≥ 80 | 45.25 | extracted | sign-off run of 6889abb |
-| sfdr_switch (dB) | ss_hot | | 119.1 | | ≥ 80 | 39.1 | extracted | sign-off run of 6889abb |
-| sfdr_switch (dB) | ss_cold | | 121.3 | | ≥ 80 | 41.33 | extracted | sign-off run of 6889abb |
-| sfdr_switch (dB) | ff_cold | | 114.4 | | ≥ 80 | 34.38 | extracted | sign-off run of 6889abb |
-| pm_ota1 (deg) | tt | | 70.27 | | ≥ 60 | 10.27 | schematic | sign-off run of 6889abb |
-| pm_ota1 (deg) | ss_hot | | 71.8 | | ≥ 60 | 11.8 | schematic | sign-off run of 6889abb |
-| pm_ota1 (deg) | ss_cold | | 72.27 | | ≥ 60 | 12.27 | schematic | sign-off run of 6889abb |
-| pm_ota1 (deg) | ff_cold | | 67.86 | | ≥ 60 | 7.86 | schematic | sign-off run of 6889abb |
-| pm_cmfb1 (deg) | tt | | 81.41 | | ≥ 60 | 21.41 | schematic | sign-off run of 6889abb |
-| pm_cmfb1 (deg) | ss_hot | | 79.77 | | ≥ 60 | 19.77 | schematic | sign-off run of 6889abb |
-| pm_cmfb1 (deg) | ss_cold | | 77.23 | | ≥ 60 | 17.23 | schematic | sign-off run of 6889abb |
-| pm_cmfb1 (deg) | ff_cold | | 82.87 | | ≥ 60 | 22.87 | schematic | sign-off run of 6889abb |
-| pm_ota2 (deg) | tt | | 62.67 | | ≥ 60 | 2.67 | schematic | sign-off run of 6889abb |
-| pm_ota2 (deg) | ss_hot | | 63.5 | | ≥ 60 | 3.5 | schematic | sign-off run of 6889abb |
-| pm_ota2 (deg) | ss_cold | | 63.94 | | ≥ 60 | 3.94 | schematic | sign-off run of 6889abb |
-| pm_ota2 (deg) | ff_cold | | 60.38 | | ≥ 60 | 0.38 | schematic | sign-off run of 6889abb |
-| pm_cmfb2 (deg) | tt | | 79.41 | | ≥ 60 | 19.41 | schematic | sign-off run of 6889abb |
-| pm_cmfb2 (deg) | ss_hot | | 78.07 | | ≥ 60 | 18.07 | schematic | sign-off run of 6889abb |
-| pm_cmfb2 (deg) | ss_cold | | 76.98 | | ≥ 60 | 16.98 | schematic | sign-off run of 6889abb |
-| pm_cmfb2 (deg) | ff_cold | | 80.89 | | ≥ 60 | 20.89 | schematic | sign-off run of 6889abb |
-| power (mW) | tt | | 0.6637 | | ≤ 1 at tt | 0.3363 | extracted | sign-off run of 6889abb |
-| dc_error_tt (%FS) | tt | | 0.03662 | | ≤ 1 at tt | 0.9634 | extracted | sign-off run of 6889abb |
-| dc_error (%FS) | tt | | 0.03662 | | ≤ 2 | 1.963 | extracted | sign-off run of 6889abb |
-| dc_error (%FS) | ss_hot | | 0.02441 | | ≤ 2 | 1.976 | extracted | sign-off run of 6889abb |
-| dc_error (%FS) | ss_cold | | 0.03662 | | ≤ 2 | 1.963 | extracted | sign-off run of 6889abb |
-| dc_error (%FS) | ff_cold | | 0.01221 | | ≤ 2 | 1.988 | extracted | sign-off run of 6889abb |
-| model_agree (%FS) | tt | | 0.01221 | | ≤ 1 | 0.9878 | extracted vs model | sign-off run of 6889abb |
-| model_agree (%FS) | ss_hot | | 0.01221 | | ≤ 1 | 0.9878 | extracted vs model | sign-off run of 6889abb |
-| model_agree (%FS) | ss_cold | | 0 | | ≤ 1 | 1 | extracted vs model | sign-off run of 6889abb |
-| model_agree (%FS) | ff_cold | | 0.01221 | | ≤ 1 | 0.9878 | extracted vs model | sign-off run of 6889abb |
-| startup (us) | tt | | 8.738 | | ≤ 20 | 11.26 | extracted | sign-off run of 6889abb |
-| startup (us) | ss_hot | | 8.005 | | ≤ 20 | 11.99 | extracted | sign-off run of 6889abb |
-| startup (us) | ss_cold | | 9.226 | | ≤ 20 | 10.77 | extracted | sign-off run of 6889abb |
-| startup (us) | ff_cold | | 9.226 | | ≤ 20 | 10.77 | extracted | sign-off run of 6889abb |
-| fsm_bench (failures) | logic, one corner | | 0 | | ≤ 0 at tt | 0 | model | sign-off run of 6889abb |
-| fsm_reset (bits) | logic, one corner | | 0 | | ≤ 0 at tt | 0 | RTL and netlist | sign-off run of 6889abb |
-| flow_violations (violations) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 0 | | ≤ 0 at tt | 0 | routed layout | sign-off run of 6889abb |
-| flow_setup (ns) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 71.7 | | ≥ 0 at tt | 71.7 | routed layout | sign-off run of 6889abb |
-| flow_hold (ns) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 0.2294 | | ≥ 0 at tt | 0.2294 | routed layout | sign-off run of 6889abb |
-| cal_isolation (mV) | tt | | 0.0056 | | ≤ 0.1 at tt | 0.0944 | extracted | sign-off run of 6889abb |
-| trim_monotonic (mV) | ss_hot | 0.5878 | | 0.7319 | ≥ 0 at ss_hot, ss_cold | 0.5878 | extracted | sign-off run of 6889abb |
-| trim_monotonic (mV) | ss_cold | 0.4797 | | 0.6443 | ≥ 0 at ss_hot, ss_cold | 0.4797 | extracted | sign-off run of 6889abb |
-| trim_mid_step (steps) | ss_hot | -0.207 | | 0.1425 | -0.5 to 0.5 at ss_hot, ss_cold | 0.293 | extracted | sign-off run of 6889abb |
-| trim_mid_step (steps) | ss_cold | -0.2695 | | 0.1848 | -0.5 to 0.5 at ss_hot, ss_cold | 0.2305 | extracted | sign-off run of 6889abb |
-| trim_range (mV) | ss_hot | 21.72 | | 23.32 | ≥ 0 at ss_hot, ss_cold | 21.72 | extracted | sign-off run of 6889abb |
-| trim_range (mV) | ss_cold | 18.97 | | 20.65 | ≥ 0 at ss_hot, ss_cold | 18.97 | extracted | sign-off run of 6889abb |
-| sampler_tone (mV) | tt | | 534.5 | | 508 to 562 | 26.54 | extracted | sign-off run of 6889abb |
-| sampler_tone (mV) | ss_hot | | 534.6 | | 508 to 562 | 26.58 | extracted | sign-off run of 6889abb |
-| sampler_tone (mV) | ss_cold | | 534.6 | | 508 to 562 | 26.61 | extracted | sign-off run of 6889abb |
-| sampler_tone (mV) | ff_cold | | 534.5 | | 508 to 562 | 26.5 | extracted | sign-off run of 6889abb |
-| ota1_swing (V) | tt | | 0.5215 | | ≥ 0.45 | 0.0715 | schematic | sign-off run of 6889abb |
-| ota1_swing (V) | ss_hot | | 0.459 | | ≥ 0.45 | 0.009 | schematic | sign-off run of 6889abb |
-| ota1_swing (V) | ss_cold | | 0.5388 | | ≥ 0.45 | 0.0888 | schematic | sign-off run of 6889abb |
-| ota1_swing (V) | ff_cold | | 0.5585 | | ≥ 0.45 | 0.1085 | schematic | sign-off run of 6889abb |
-| ota1_noise (uV) | tt | | 8.503 | | ≤ 11 | 2.497 | schematic | sign-off run of 6889abb |
-| ota1_noise (uV) | ss_hot | | 8.884 | | ≤ 11 | 2.116 | schematic | sign-off run of 6889abb |
-| ota1_noise (uV) | ss_cold | | 6.82 | | ≤ 11 | 4.18 | schematic | sign-off run of 6889abb |
-| ota1_noise (uV) | ff_cold | | 7.893 | | ≤ 11 | 3.107 | schematic | sign-off run of 6889abb |
-| swboot_stress (V) | tt | | 1.8 | | ≤ 1.98 | 0.18 | extracted | sign-off run of 6889abb |
-| swboot_stress (V) | ss_hot | | 1.625 | | ≤ 1.98 | 0.3552 | extracted | sign-off run of 6889abb |
-| swboot_stress (V) | ss_cold | | 1.655 | | ≤ 1.98 | 0.3249 | extracted | sign-off run of 6889abb |
-| swboot_stress (V) | ff_cold | | 1.98 | | ≤ 1.98 | 0 | extracted | sign-off run of 6889abb |
-| swboot_ron (kOhm) | tt | | 0.3883 | | ≤ 0.5 | 0.1117 | schematic | sign-off run of 6889abb |
-| swboot_ron (kOhm) | ss_hot | | 0.316 | | ≤ 0.5 | 0.184 | schematic | sign-off run of 6889abb |
-| swboot_ron (kOhm) | ss_cold | | 0.1448 | | ≤ 0.5 | 0.3552 | schematic | sign-off run of 6889abb |
-| swboot_ron (kOhm) | ff_cold | | 0.06013 | | ≤ 0.5 | 0.4399 | schematic | sign-off run of 6889abb |
-| tgate1_tau (ns) | ss_cold | | 2.128 | | ≤ 4 at ss_cold | 1.872 | schematic | sign-off run of 6889abb |
-| nswitch1_tau (ns) | ss_cold | | 0.7735 | | ≤ 4 at ss_cold | 3.226 | schematic | sign-off run of 6889abb |
-| tgate2_tau (ns) | ss_cold | | 2.127 | | ≤ 4 at ss_cold | 1.873 | schematic | sign-off run of 6889abb |
-| nswitch2_tau (ns) | ss_cold | | 0.5353 | | ≤ 4 at ss_cold | 3.465 | schematic | sign-off run of 6889abb |
-| clock_gap (ns) | tt | | 5.031 | | ≥ 2 | 3.031 | schematic | sign-off run of 6889abb |
-| clock_gap (ns) | ss_hot | | 8.205 | | ≥ 2 | 6.205 | schematic | sign-off run of 6889abb |
-| clock_gap (ns) | ss_cold | | 7.264 | | ≥ 2 | 5.264 | schematic | sign-off run of 6889abb |
-| clock_gap (ns) | ff_cold | | 3.159 | | ≥ 2 | 1.159 | schematic | sign-off run of 6889abb |
-| clock_p2 (ns) | tt | | 115.5 | | ≥ 110 | 5.504 | schematic | sign-off run of 6889abb |
-| clock_p2 (ns) | ss_hot | | 111.5 | | ≥ 110 | 1.532 | schematic | sign-off run of 6889abb |
-| clock_p2 (ns) | ss_cold | | 112.7 | | ≥ 110 | 2.679 | schematic | sign-off run of 6889abb |
-| clock_p2 (ns) | ff_cold | | 117.9 | | ≥ 110 | 7.898 | schematic | sign-off run of 6889abb |
-| clock_advance (ns) | tt | | 1.733 | | ≥ 0.5 | 1.233 | schematic | sign-off run of 6889abb |
-| clock_advance (ns) | ss_hot | | 2.839 | | ≥ 0.5 | 2.339 | schematic | sign-off run of 6889abb |
-| clock_advance (ns) | ss_cold | | 2.255 | | ≥ 0.5 | 1.755 | schematic | sign-off run of 6889abb |
-| clock_advance (ns) | ff_cold | | 1.091 | | ≥ 0.5 | 0.5915 | schematic | sign-off run of 6889abb |
-| comp_decision (ns) | tt | | 0.4765 | | ≤ 20 | 19.52 | schematic | sign-off run of 6889abb |
-| comp_decision (ns) | ss_hot | | 0.6737 | | ≤ 20 | 19.33 | schematic | sign-off run of 6889abb |
-| comp_decision (ns) | ss_cold | | 1.134 | | ≤ 20 | 18.87 | schematic | sign-off run of 6889abb |
-| comp_decision (ns) | ff_cold | | 0.3368 | | ≤ 20 | 19.66 | schematic | sign-off run of 6889abb |
-| comp_wrong (decisions) | tt | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 6889abb |
-| comp_wrong (decisions) | ss_hot | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 6889abb |
-| comp_wrong (decisions) | ss_cold | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 6889abb |
-| comp_wrong (decisions) | ff_cold | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 6889abb |
+| sndr (dB) | tt | | 81.86 | | ≥ 78 | 3.86 | model | sign-off run of 3ab5853 |
+| sndr (dB) | ss_hot | | 81.14 | | ≥ 78 | 3.14 | model | sign-off run of 3ab5853 |
+| sndr (dB) | ss_cold | | 82.34 | | ≥ 78 | 4.34 | model | sign-off run of 3ab5853 |
+| sndr (dB) | ff_cold | | 81.35 | | ≥ 78 | 3.35 | model | sign-off run of 3ab5853 |
+| sndr_stretch (dB), stretch | tt | | 81.86 | | ≥ 84 | -2.14 | model | sign-off run of 3ab5853 |
+| sndr_stretch (dB), stretch | ss_hot | | 81.14 | | ≥ 84 | -2.86 | model | sign-off run of 3ab5853 |
+| sndr_stretch (dB), stretch | ss_cold | | 82.34 | | ≥ 84 | -1.66 | model | sign-off run of 3ab5853 |
+| sndr_stretch (dB), stretch | ff_cold | | 81.35 | | ≥ 84 | -2.65 | model | sign-off run of 3ab5853 |
+| offset_pre (mV) | tt | -1.304 | | 1.758 | -18 to 18 at tt, ss_cold | 16.24 | extracted | sign-off run of 3ab5853 |
+| offset_pre (mV) | ss_cold | -1.343 | | 1.729 | -18 to 18 at tt, ss_cold | 16.27 | extracted | sign-off run of 3ab5853 |
+| offset_cal (mV) | ss_hot | -0.3544 | | 0.3704 | -1 to 1 at ss_hot, ss_cold | 0.6296 | extracted + model | sign-off run of 3ab5853 |
+| offset_cal (mV) | ss_cold | -0.2696 | | 0.3774 | -1 to 1 at ss_hot, ss_cold | 0.6226 | extracted + model | sign-off run of 3ab5853 |
+| cal_steps (steps) | ss_hot | 0.0038 | | 0.4997 | ≤ 1 at ss_hot, ss_cold | 0.5003 | extracted + model | sign-off run of 3ab5853 |
+| cal_steps (steps) | ss_cold | 0.0008 | | 0.5768 | ≤ 1 at ss_hot, ss_cold | 0.4232 | extracted + model | sign-off run of 3ab5853 |
+| cal_cycles (cycles) | ss_hot | 24800 | | 24800 | ≤ 25000 at ss_hot, ss_cold | 200 | extracted + model | sign-off run of 3ab5853 |
+| cal_cycles (cycles) | ss_cold | 24800 | | 24800 | ≤ 25000 at ss_hot, ss_cold | 200 | extracted + model | sign-off run of 3ab5853 |
+| settle (mV) | tt | | 0.0208 | | ≤ 1 | 0.9792 | extracted | sign-off run of 3ab5853 |
+| settle (mV) | ss_hot | | 0.8989 | | ≤ 1 | 0.1011 | extracted | sign-off run of 3ab5853 |
+| settle (mV) | ss_cold | | 0.0492 | | ≤ 1 | 0.9508 | extracted | sign-off run of 3ab5853 |
+| settle (mV) | ff_cold | | 0.0068 | | ≤ 1 | 0.9932 | extracted | sign-off run of 3ab5853 |
+| sfdr_switch (dB) | tt | | 125.2 | | ≥ 80 | 45.25 | extracted | sign-off run of 3ab5853 |
+| sfdr_switch (dB) | ss_hot | | 119.1 | | ≥ 80 | 39.1 | extracted | sign-off run of 3ab5853 |
+| sfdr_switch (dB) | ss_cold | | 121.3 | | ≥ 80 | 41.33 | extracted | sign-off run of 3ab5853 |
+| sfdr_switch (dB) | ff_cold | | 114.4 | | ≥ 80 | 34.38 | extracted | sign-off run of 3ab5853 |
+| pm_ota1 (deg) | tt | | 70.27 | | ≥ 60 | 10.27 | schematic | sign-off run of 3ab5853 |
+| pm_ota1 (deg) | ss_hot | | 71.8 | | ≥ 60 | 11.8 | schematic | sign-off run of 3ab5853 |
+| pm_ota1 (deg) | ss_cold | | 72.27 | | ≥ 60 | 12.27 | schematic | sign-off run of 3ab5853 |
+| pm_ota1 (deg) | ff_cold | | 67.86 | | ≥ 60 | 7.86 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb1 (deg) | tt | | 81.41 | | ≥ 60 | 21.41 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb1 (deg) | ss_hot | | 79.77 | | ≥ 60 | 19.77 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb1 (deg) | ss_cold | | 77.23 | | ≥ 60 | 17.23 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb1 (deg) | ff_cold | | 82.87 | | ≥ 60 | 22.87 | schematic | sign-off run of 3ab5853 |
+| pm_ota2 (deg) | tt | | 62.67 | | ≥ 60 | 2.67 | schematic | sign-off run of 3ab5853 |
+| pm_ota2 (deg) | ss_hot | | 63.5 | | ≥ 60 | 3.5 | schematic | sign-off run of 3ab5853 |
+| pm_ota2 (deg) | ss_cold | | 63.94 | | ≥ 60 | 3.94 | schematic | sign-off run of 3ab5853 |
+| pm_ota2 (deg) | ff_cold | | 60.38 | | ≥ 60 | 0.38 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb2 (deg) | tt | | 79.41 | | ≥ 60 | 19.41 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb2 (deg) | ss_hot | | 78.07 | | ≥ 60 | 18.07 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb2 (deg) | ss_cold | | 76.98 | | ≥ 60 | 16.98 | schematic | sign-off run of 3ab5853 |
+| pm_cmfb2 (deg) | ff_cold | | 80.89 | | ≥ 60 | 20.89 | schematic | sign-off run of 3ab5853 |
+| power (mW) | tt | | 0.6637 | | ≤ 1 at tt | 0.3363 | extracted | sign-off run of 3ab5853 |
+| dc_error_tt (%FS) | tt | | 0.03662 | | ≤ 1 at tt | 0.9634 | extracted | sign-off run of 3ab5853 |
+| dc_error (%FS) | tt | | 0.03662 | | ≤ 2 | 1.963 | extracted | sign-off run of 3ab5853 |
+| dc_error (%FS) | ss_hot | | 0.02441 | | ≤ 2 | 1.976 | extracted | sign-off run of 3ab5853 |
+| dc_error (%FS) | ss_cold | | 0.03662 | | ≤ 2 | 1.963 | extracted | sign-off run of 3ab5853 |
+| dc_error (%FS) | ff_cold | | 0.01221 | | ≤ 2 | 1.988 | extracted | sign-off run of 3ab5853 |
+| model_agree (%FS) | tt | | 0.01221 | | ≤ 1 | 0.9878 | extracted vs model | sign-off run of 3ab5853 |
+| model_agree (%FS) | ss_hot | | 0.01221 | | ≤ 1 | 0.9878 | extracted vs model | sign-off run of 3ab5853 |
+| model_agree (%FS) | ss_cold | | 0 | | ≤ 1 | 1 | extracted vs model | sign-off run of 3ab5853 |
+| model_agree (%FS) | ff_cold | | 0.01221 | | ≤ 1 | 0.9878 | extracted vs model | sign-off run of 3ab5853 |
+| startup (us) | tt | | 8.738 | | ≤ 20 | 11.26 | extracted | sign-off run of 3ab5853 |
+| startup (us) | ss_hot | | 8.005 | | ≤ 20 | 11.99 | extracted | sign-off run of 3ab5853 |
+| startup (us) | ss_cold | | 9.226 | | ≤ 20 | 10.77 | extracted | sign-off run of 3ab5853 |
+| startup (us) | ff_cold | | 9.226 | | ≤ 20 | 10.77 | extracted | sign-off run of 3ab5853 |
+| fsm_bench (failures) | logic, one corner | | 0 | | ≤ 0 at tt | 0 | model | sign-off run of 3ab5853 |
+| fsm_reset (bits) | logic, one corner | | 0 | | ≤ 0 at tt | 0 | RTL and netlist | sign-off run of 3ab5853 |
+| flow_violations (violations) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 0 | | ≤ 0 at tt | 0 | routed layout | sign-off run of 3ab5853 |
+| flow_setup (ns) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 71.7 | | ≥ 0 at tt | 71.7 | routed layout | sign-off run of 3ab5853 |
+| flow_hold (ns) | ss 100 C 1.60 V and ff -40 C 1.95 V Liberty | | 0.2294 | | ≥ 0 at tt | 0.2294 | routed layout | sign-off run of 3ab5853 |
+| cal_isolation (mV) | tt | | 0.0056 | | ≤ 0.1 at tt | 0.0944 | extracted | sign-off run of 3ab5853 |
+| trim_monotonic (mV) | ss_hot | 0.5878 | | 0.7319 | ≥ 0 at ss_hot, ss_cold | 0.5878 | extracted | sign-off run of 3ab5853 |
+| trim_monotonic (mV) | ss_cold | 0.4797 | | 0.6443 | ≥ 0 at ss_hot, ss_cold | 0.4797 | extracted | sign-off run of 3ab5853 |
+| trim_mid_step (steps) | ss_hot | -0.207 | | 0.1425 | -0.5 to 0.5 at ss_hot, ss_cold | 0.293 | extracted | sign-off run of 3ab5853 |
+| trim_mid_step (steps) | ss_cold | -0.2695 | | 0.1848 | -0.5 to 0.5 at ss_hot, ss_cold | 0.2305 | extracted | sign-off run of 3ab5853 |
+| trim_range (mV) | ss_hot | 21.72 | | 23.32 | ≥ 0 at ss_hot, ss_cold | 21.72 | extracted | sign-off run of 3ab5853 |
+| trim_range (mV) | ss_cold | 18.97 | | 20.65 | ≥ 0 at ss_hot, ss_cold | 18.97 | extracted | sign-off run of 3ab5853 |
+| sampler_tone (mV) | tt | | 534.5 | | 508 to 562 | 26.54 | extracted | sign-off run of 3ab5853 |
+| sampler_tone (mV) | ss_hot | | 534.6 | | 508 to 562 | 26.58 | extracted | sign-off run of 3ab5853 |
+| sampler_tone (mV) | ss_cold | | 534.6 | | 508 to 562 | 26.61 | extracted | sign-off run of 3ab5853 |
+| sampler_tone (mV) | ff_cold | | 534.5 | | 508 to 562 | 26.5 | extracted | sign-off run of 3ab5853 |
+| ota1_swing (V) | tt | | 0.5215 | | ≥ 0.45 | 0.0715 | schematic | sign-off run of 3ab5853 |
+| ota1_swing (V) | ss_hot | | 0.459 | | ≥ 0.45 | 0.009 | schematic | sign-off run of 3ab5853 |
+| ota1_swing (V) | ss_cold | | 0.5388 | | ≥ 0.45 | 0.0888 | schematic | sign-off run of 3ab5853 |
+| ota1_swing (V) | ff_cold | | 0.5585 | | ≥ 0.45 | 0.1085 | schematic | sign-off run of 3ab5853 |
+| ota1_noise (uV) | tt | | 8.503 | | ≤ 11 | 2.497 | schematic | sign-off run of 3ab5853 |
+| ota1_noise (uV) | ss_hot | | 8.884 | | ≤ 11 | 2.116 | schematic | sign-off run of 3ab5853 |
+| ota1_noise (uV) | ss_cold | | 6.82 | | ≤ 11 | 4.18 | schematic | sign-off run of 3ab5853 |
+| ota1_noise (uV) | ff_cold | | 7.893 | | ≤ 11 | 3.107 | schematic | sign-off run of 3ab5853 |
+| swboot_stress (V) | tt | | 1.8 | | ≤ 1.98 | 0.18 | extracted | sign-off run of 3ab5853 |
+| swboot_stress (V) | ss_hot | | 1.625 | | ≤ 1.98 | 0.3552 | extracted | sign-off run of 3ab5853 |
+| swboot_stress (V) | ss_cold | | 1.655 | | ≤ 1.98 | 0.3249 | extracted | sign-off run of 3ab5853 |
+| swboot_stress (V) | ff_cold | | 1.98 | | ≤ 1.98 | 0 | extracted | sign-off run of 3ab5853 |
+| swboot_ron (kOhm) | tt | | 0.3883 | | ≤ 0.5 | 0.1117 | schematic | sign-off run of 3ab5853 |
+| swboot_ron (kOhm) | ss_hot | | 0.316 | | ≤ 0.5 | 0.184 | schematic | sign-off run of 3ab5853 |
+| swboot_ron (kOhm) | ss_cold | | 0.1448 | | ≤ 0.5 | 0.3552 | schematic | sign-off run of 3ab5853 |
+| swboot_ron (kOhm) | ff_cold | | 0.06013 | | ≤ 0.5 | 0.4399 | schematic | sign-off run of 3ab5853 |
+| tgate1_tau (ns) | ss_cold | | 2.128 | | ≤ 4 at ss_cold | 1.872 | schematic | sign-off run of 3ab5853 |
+| nswitch1_tau (ns) | ss_cold | | 0.7735 | | ≤ 4 at ss_cold | 3.226 | schematic | sign-off run of 3ab5853 |
+| tgate2_tau (ns) | ss_cold | | 2.127 | | ≤ 4 at ss_cold | 1.873 | schematic | sign-off run of 3ab5853 |
+| nswitch2_tau (ns) | ss_cold | | 0.5353 | | ≤ 4 at ss_cold | 3.465 | schematic | sign-off run of 3ab5853 |
+| clock_gap (ns) | tt | | 5.031 | | ≥ 2 | 3.031 | schematic | sign-off run of 3ab5853 |
+| clock_gap (ns) | ss_hot | | 8.205 | | ≥ 2 | 6.205 | schematic | sign-off run of 3ab5853 |
+| clock_gap (ns) | ss_cold | | 7.264 | | ≥ 2 | 5.264 | schematic | sign-off run of 3ab5853 |
+| clock_gap (ns) | ff_cold | | 3.159 | | ≥ 2 | 1.159 | schematic | sign-off run of 3ab5853 |
+| clock_p2 (ns) | tt | | 115.5 | | ≥ 110 | 5.504 | schematic | sign-off run of 3ab5853 |
+| clock_p2 (ns) | ss_hot | | 111.5 | | ≥ 110 | 1.532 | schematic | sign-off run of 3ab5853 |
+| clock_p2 (ns) | ss_cold | | 112.7 | | ≥ 110 | 2.679 | schematic | sign-off run of 3ab5853 |
+| clock_p2 (ns) | ff_cold | | 117.9 | | ≥ 110 | 7.898 | schematic | sign-off run of 3ab5853 |
+| clock_advance (ns) | tt | | 1.733 | | ≥ 0.5 | 1.233 | schematic | sign-off run of 3ab5853 |
+| clock_advance (ns) | ss_hot | | 2.839 | | ≥ 0.5 | 2.339 | schematic | sign-off run of 3ab5853 |
+| clock_advance (ns) | ss_cold | | 2.255 | | ≥ 0.5 | 1.755 | schematic | sign-off run of 3ab5853 |
+| clock_advance (ns) | ff_cold | | 1.091 | | ≥ 0.5 | 0.5915 | schematic | sign-off run of 3ab5853 |
+| comp_decision (ns) | tt | | 0.4765 | | ≤ 20 | 19.52 | schematic | sign-off run of 3ab5853 |
+| comp_decision (ns) | ss_hot | | 0.6737 | | ≤ 20 | 19.33 | schematic | sign-off run of 3ab5853 |
+| comp_decision (ns) | ss_cold | | 1.134 | | ≤ 20 | 18.87 | schematic | sign-off run of 3ab5853 |
+| comp_decision (ns) | ff_cold | | 0.3368 | | ≤ 20 | 19.66 | schematic | sign-off run of 3ab5853 |
+| comp_wrong (decisions) | tt | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 3ab5853 |
+| comp_wrong (decisions) | ss_hot | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 3ab5853 |
+| comp_wrong (decisions) | ss_cold | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 3ab5853 |
+| comp_wrong (decisions) | ff_cold | | 0 | | ≤ 0 | 0 | schematic | sign-off run of 3ab5853 |
 
 The drawn core's own configuration (the extracted core with wire resistance
 left out, DRC and LVS clean, 109,120 um2) judges settle on the core alone: in
@@ -216,17 +217,17 @@ ff_cold against 1 mV (extracted).
 ## Plots
 
 Made by `make datasheet` (`python3 scripts/plots.py build/signoff/cavsd2
-doc/plots`) from the run folders of the sign-off run of commit 6889abb; the
+doc/plots`) from the run folders of the sign-off run of commit 3ab5853; the
 layout picture is `make layout-png`.
 
 ![Model output spectrum at tt](plots/spectrum_tt.png)
 
 The model's output at tt: a -6 dBFS tone at bin 37 of a 65,536-point record
-after calibration, Hann window. SNDR 80.84 dB in the 16 kHz band.
+after calibration, Hann window. SNDR 81.86 dB in the 16 kHz band.
 
 ![Model output spectrum at the corner of lowest SNDR](plots/spectrum_lowest.png)
 
-The same at ss_hot, the corner of lowest SNDR (80.71 dB).
+The same at ss_hot, the corner of lowest SNDR (81.14 dB).
 
 ![Offsets before and after calibration](plots/offsets.png)
 

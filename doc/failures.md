@@ -524,7 +524,11 @@ a millivolt or more. The decks now run at 6 ns. Checked afterwards, the trim
 deck's drift at ss_hot sample 17 moved by 0.2 uV, and the model bench's copy at
 ff_cold (nominal, the netlist of the same run) by 9.8 uV, from 0.3215 to
 0.3313 mV, in 45 s against 46 s, so at ff_cold the longer limit saves nothing
-and moves the offset most. The operating point by a
+and moves the offset most. In the sign-off run of 3ab5853, against the
+clean-clone run of 05a639e at 2 ns, the 160 drift offsets of the offset and trim
+benches moved by a median of 0.6 uV, by more than 2 uV in 54 samples and by at
+most 16.2 uV (trim, ss_hot sample 20; 12.2 uV in the offset bench at tt sample
+30), so the three samples of the study above were not the worst. The operating point by a
 .nodeset cut its iterations from 343 to 22 but moved int1 at every edge by up to
 54 uV, and is not used.
 
@@ -556,3 +560,25 @@ clean-clone run of 05a639e.
 05a639e, stopped at 8 us, took 73.6 s against 90.8 s, both runs side by side.
 But the records parted: the clock differed by up to 0.31 V at an edge, int1's
 common mode by up to 0.23 V, and the bits by whole levels. It is not used.
+
+## Model: the SNDR of one record spreads by a decibel
+
+In the sign-off run of 3ab5853 the model's sndr read 81.86, 81.14, 82.34 and
+81.35 dB at tt, ss_hot, ss_cold and ff_cold, against 80.84, 80.71, 81.42 and
+81.34 dB in the clean-clone run of 05a639e. At tt the two parameter files
+differ only in the gain tables (by up to 0.15%) and the offsets (by up to
+0.09 uV), and each reproduces its own figure exactly. The tone record of the
+05a639e file at tt, run again with one change each, read:
+
+| Change | sndr (dB) |
+|---|---|
+| none | 80.84 |
+| offset at code 32 +1 nV, -1 nV | 81.22, 81.35 |
+| offset at code 32 +10 nV, -10 nV | 80.89, 82.29 |
+| OTA1 gain x(1 + 1e-4), x(1 - 1e-4) | 81.64, 82.06 |
+| OTA1 gain x(1 + 1e-3), x(1 - 1e-3) | 80.99, 81.81 |
+
+The bitstream is chaotic, so any change of a parameter gives another record,
+and one 65,536-point record reads the SNDR within about 1.5 dB. The sndr row
+keeps 2.7 dB or more of margin in both runs. The figure of one corner is not
+comparable between runs to better than that spread.
