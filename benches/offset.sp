@@ -17,9 +17,9 @@ rinn cm_s vinn 50
 
 .control
 * The step limit binds only on the settled stretches, since truncation error
-* sets the steps at the clock edges. At 6 ns the drift offsets of three samples
-* at tt and ss_cold stayed within 0.4 uV of those at 2 ns, in 21% fewer
-* iterations. At 10 ns and above single cycles moved by several uV.
+* sets the steps at the clock edges. At 6 ns in place of 2 ns a run takes about
+* a fifth fewer iterations, and the 80 samples' offsets moved by up to 12 uV. At
+* 10 ns and above single cycles moved by several uV.
 tran 1n 3.11u 0 6n
 linearize v(clk) v(d) v(supply) v(refp_s) v(refn_s) v(out1p) v(out1n)
 let clk = v(clk)

@@ -120,7 +120,7 @@ def modulator_bench():
     # PRIORITY
     # The four transients are the longest runs of a sign-off and start behind
     # most others (scripts/signoff.sh), so they go ahead of the shorter runs
-    # where the user may raise a priority.
+    # wherever the bench may raise its priority, as root in CI.
     try:
         os.nice(-5)
     except PermissionError:
