@@ -33,7 +33,8 @@ SIGNOFF PASS with the same figure in every row as one another: 1589 s and
 144.4 CPU-minutes (6889abb), 1602 s and 147.7 (5ebbffd), 1892 s and 176.7
 (c10648b) and 2203 s and 203.7 (d1b395c); the CPU time of the same work rose
 from run to run on this machine. Against the clean-clone run of 05a639e, with
-the same benches as those, the sign-off run's 160 drift offsets moved by a
+the same benches as those (stopped before its verdict, after its offset, trim,
+model and modulator runs had finished), the sign-off run's 160 drift offsets moved by a
 median of 0.6 uV and at most 16.2 uV (trim, ss_hot sample 20), the trim steps
 not at all, and its sndr figures by 0.01 to 1.02 dB: the model's SNDR from
 one record changes by up to 1.5 dB when a block parameter moves by 1 nV of
@@ -193,7 +194,8 @@ the other runs, or, for the model and modulator benches, which run two ngspice
 processes at a time, and the flow, which runs its tools on two cores, the CPU
 time of their processes (cpu_seconds in the run's log). With 12 run slots on 8
 cores and the modulator runs ahead of the rest, a deck's span is longer than
-its CPU time (the sampler's 609 to 643 s against 332 to 428 s with 8 slots),
+its CPU time (the sampler's 609 to 643 s against 332 to 428 s with 8 slots in
+the run of d1b395c),
 and the drawn core's configuration runs at lower priority, so its settle runs'
 spans are longer still. The table is therefore an upper bound; `.ci/run`
 printed 154.2 CPU-minutes for the whole run, pytest, the layout and its
