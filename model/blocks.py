@@ -189,52 +189,20 @@ def ota1(folder):
             "flicker": flicker, "seconds": seconds}
 
 
-# The OTA2 swing sweep steps the offset through a slow transient, as loop1.sp
-# does, because a dc sweep solved every point from the start by gmin stepping
-# (122,000 iterations at ss_cold against 1,800). The 1e12 H holds are cut to
-# 1 uH first, so that they stay shorts at 0.25 s steps.
-OTA2_SWING = """alter lcm2 = 1u
-alter lsp2 = 1u
-alter lsn2 = 1u
-alter lcm1 = 1u
-alter lsp1 = 1u
-alter lsn1 = 1u
-set stairs = ( 0 -1.2 0.75 -1.2 )
-let k = 1
-while k < 81
-  let level = (3*k - 120)/100
-  let hold = k + 0.75
-  set stairs = ( $stairs $&k $&level $&hold $&level )
-  let k = k + 1
-end
-alter @voffset[pwl] = [ $stairs ]
-option noopiter gminfactor=100 method=gear maxord=1 trtol=1e9
-tran 0.25 80.75 0 0.25
-let points = vector(81) * 0
-let offsets = vector(81)
-let inputs = vector(81)
-let outputs = vector(81)
-let i = 0
-while i < length(time)
-  let k = floor((v(offset)[i] + 1.2)/0.03 + 0.5)
-  if abs(v(offset)[i] - (3*k - 120)/100) < 1e-9
-    let points[k] = points[k] + 1
-    let offsets[k] = v(offset)[i]
-    let inputs[k] = v(gp2)[i] - v(gn2)[i]
-    let outputs[k] = v(outp2)[i] - v(outn2)[i]
-  end
-  let i = i + 1
-end
-if vecmin(points) < 3
-  echo "Error: a swing value has fewer than three time points, model_ota2_swing.dat is not written"
-else
-  set sweep = $curplot
-  setplot new
-  let voffset = {$sweep}.offsets
-  let vid = {$sweep}.inputs
-  let vod = {$sweep}.outputs
-  wrdata model_ota2_swing.dat vid vod
-end""".splitlines()
+def swing_sweep(output):
+    """loop1's swing sweep as control lines that write to output.
+
+    The OTA2 deck has the same holds, servo nodes and offset source as loop1, so
+    it takes loop1's staircase of long transient steps in place of a dc sweep,
+    which solved every point from the start by gmin stepping (122,000 iterations
+    at ss_cold against 1,800).
+    """
+    text = (ROOT / "benches/loop1.sp").read_text()
+    start = text.find("* HOLDS AS SHORTS")
+    end = text.rfind(".endc")
+    if start < 0 or end < start or "loop1_swing_p2.dat" not in text[start:end]:
+        raise BlockError("benches/loop1.sp: no swing sweep section ahead of .endc")
+    return text[start:end].replace("loop1_swing_p2.dat", output).splitlines()
 
 
 def ota2(folder):
@@ -245,7 +213,8 @@ def ota2(folder):
                       replacements=[("Rlo losrc lo 100", "Rlo losrc lo 100\nVoffset offset 0 dc 0 pwl(0 0 1 0)"),
                                     (servo, servo[:-1] + " + v(offset)/2'"),
                                     (servo_n, servo_n[:-1] + " - v(offset)/2'")],
-                      control=["alter vdp2 acmag = 0", "option reltol=1e-5 vntol=1e-9", *OTA2_SWING])
+                      control=["alter vdp2 acmag = 0", "option reltol=1e-5 vntol=1e-9",
+                               *swing_sweep("model_ota2_swing.dat")])
     _, seconds = run_ngspice(deck)
     levels, table, a0, swing = gain_table(folder / "model_ota2_swing.dat")
     try:

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.bench import DC_SOURCES, BenchError, build, read_bits, run_model
-from model.blocks import BlockError, flicker_fit, gain_table, parameters, step_response, write_deck
+from model.blocks import BlockError, flicker_fit, gain_table, parameters, step_response, swing_sweep, write_deck
 
 pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="needs verilator")
 
@@ -184,3 +184,11 @@ def test_deck_takes_header_netlist_and_fails_on_a_missing_line(tmp_path, monkeyp
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(BlockError):
         write_deck(tmp_path / "ota2", "ota2.sp", "benches/loop2.sp")
+
+
+def test_ota2_takes_loop1_swing_sweep():
+    lines = swing_sweep("model_ota2_swing.dat")
+    assert "alter lsp2 = 1u" in lines
+    assert any(line.startswith("tran 0.25 ") for line in lines)
+    assert any("wrdata model_ota2_swing.dat vid vod" in line for line in lines)
+    assert not any("loop1_swing_p2.dat" in line for line in lines)
