@@ -57,6 +57,7 @@ rcmchold cmc_h xint1.xcore.cmc 1e15
 
 .save v(clk) v(d) v(supply) v(refp_s) v(refn_s) v(out1p) v(out1n) v(code)
 .save v(xint1.xcore.sump) v(xint1.xcore.sumn) v(xint1.xcore.cmc)
+.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 
 .control
 * DRIFT AT CODE 32
@@ -101,8 +102,11 @@ option noopiter gminfactor=100 method=gear maxord=1 trtol=1e9
 tran 0.25 63.7 0 0.25
 
 * LAST POINT OF EVERY CODE
+* The code column is read back from the bit levels, so that the post script's
+* check of the codes 0 to 63 sees the bits that were applied.
 let level = floor(v(code) + 0.5)
 let points = vector(64) * 0
+let codes = vector(64)
 let offsets = vector(64)
 let outputs = vector(64)
 let commons = vector(64)
@@ -110,6 +114,7 @@ let i = 0
 while i < length(level)
   let k = level[i]
   let points[k] = points[k] + 1
+  let codes[k] = (v(t0)[i] + 2*v(t1)[i] + 4*v(t2)[i] + 8*v(t3)[i] + 16*v(t4)[i] + 32*v(t5)[i])/v(supply)[i]
   let offsets[k] = v(xint1.xcore.sump)[i] - v(xint1.xcore.sumn)[i]
   let outputs[k] = v(out1p)[i] - v(out1n)[i]
   let commons[k] = (v(out1p)[i] + v(out1n)[i])/2
@@ -121,7 +126,7 @@ if vecmin(points) < 3
 else
   set sweep = $curplot
   setplot new
-  let code = vector(64)
+  let code = {$sweep}.codes
   let offset = {$sweep}.offsets
   let out1 = {$sweep}.outputs
   let outcm = {$sweep}.commons
