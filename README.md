@@ -24,9 +24,13 @@ read SIGNOFF PASS: the modulator's (39 of 39 rows, the lock compared, all four
 of its planted faults caught) and the drawn core's (DRC, LVS, extraction, its
 rows and its layout fault). Every figure in this README and in the datasheet
 comes from that run unless it names another. It took 1624 s and 154.2
-CPU-minutes, so the CI budget of 30 minutes and 150 CPU-minutes on 8 cores
-holds for wall time and misses by 4.2 CPU-minutes, and ci_budget stands on
-`signoff/pending`.
+CPU-minutes. The last clean-clone run, of commit 756a51b (`git clone -q .
+/tmp/cavsd2-ci`, with no shared folder beside it, so the lock was not compared
+there), took 1649 s and 164.9 CPU-minutes and read SIGNOFF PASS for both
+configurations with the same figure in every row (values.csv compared); its
+CPU table is below. The CI budget is 30 minutes and 150 CPU-minutes on 8 cores:
+both runs hold the wall time and miss the CPU time, by 4.2 and 14.9
+CPU-minutes, so ci_budget stands on `signoff/pending`.
 
 Earlier clean-clone runs with the dc sweeps and the 2 ns drift step read
 SIGNOFF PASS with the same figure in every row as one another: 1589 s and
@@ -187,43 +191,42 @@ its second output load), the smallest margin of any row.
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-CPU time by bench of the sign-off run (commit 3ab5853), made from its run
-folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
+CPU time by bench of the last clean-clone run (commit 756a51b), made from its
+run folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
 build/signoff/cavsd2_int1` (generated). A run's seconds are its wall time beside
 the other runs, or, for the model and modulator benches, which run two ngspice
 processes at a time, and the flow, which runs its tools on two cores, the CPU
 time of their processes (cpu_seconds in the run's log). With 12 run slots on 8
 cores and the modulator runs ahead of the rest, a deck's span is longer than
-its CPU time (the sampler's 609 to 643 s against 332 to 428 s with 8 slots in
-the run of d1b395c),
-and the drawn core's configuration runs at lower priority, so its settle runs'
+its CPU time (the sampler's 627 to 670 s against 332 to 428 s with 8 slots in
+the run of d1b395c), and the drawn core's configuration runs at lower priority, so its settle runs'
 spans are longer still. The table is therefore an upper bound; `.ci/run`
-printed 154.2 CPU-minutes for the whole run, pytest, the layout and its
-extraction included, and 1624 s of wall time.
+printed 164.9 CPU-minutes for the whole run, pytest, the layout and its
+extraction included, and 1649 s of wall time.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 762 to 1107 | ff_cold | 56.9 |
-| cavsd2 | sampler | 4 | 609 to 643 | ss_cold | 41.7 |
-| cavsd2 | trim | 80 | 15 to 36 | ss_hot_sample_26 | 32.0 |
-| cavsd2 | offset | 80 | 9 to 31 | tt_sample_6 | 24.2 |
-| cavsd2 | comp | 4 | 132 to 200 | tt | 11.2 |
-| cavsd2 | model | 4 | 79 to 137 | ff_cold | 6.3 |
-| cavsd2 | fsm | 1 | 272 to 272 | tt | 4.5 |
-| cavsd2 | flow | 1 | 246 to 246 | tt | 4.1 |
-| cavsd2 | loop1 | 4 | 29 to 72 | ss_cold | 3.3 |
-| cavsd2 | settle | 4 | 26 to 103 | ff_cold | 3.1 |
-| cavsd2 | clkgen | 4 | 39 to 49 | tt | 2.8 |
-| cavsd2 | switch_ron | 4 | 20 to 33 | tt | 1.7 |
-| cavsd2 | isolation | 1 | 67 to 67 | tt | 1.1 |
-| cavsd2 | loop2 | 4 | 2 to 3 | ff_cold | 0.1 |
-| cavsd2 | model (fault reruns) | 4 | 69 to 109 | ota1_narrow_cascode ff_cold | 5.3 |
-| cavsd2 | fsm (fault reruns) | 1 | 138 to 138 | cal_threshold_unscaled tt | 2.3 |
-| cavsd2 | loop1 (fault reruns) | 4 | 14 to 19 | ota1_long_cascode ss_cold | 1.1 |
-| cavsd2 | isolation (fault reruns) | 1 | 27 to 27 | swboot_ignores_cal tt | 0.5 |
-| cavsd2 | total | | | | 202.2 |
-| cavsd2_int1 | settle | 3 | 134 to 814 | ss_hot | 28.6 |
-| cavsd2_int1 | total | | | | 28.6 |
+| cavsd2 | modulator | 4 | 803 to 1086 | ff_cold | 60.1 |
+| cavsd2 | sampler | 4 | 627 to 670 | ss_cold | 43.2 |
+| cavsd2 | trim | 80 | 18 to 44 | ss_hot_sample_36 | 38.1 |
+| cavsd2 | offset | 80 | 11 to 34 | tt_sample_1 | 25.6 |
+| cavsd2 | comp | 4 | 122 to 201 | tt | 11.4 |
+| cavsd2 | model | 4 | 79 to 152 | ff_cold | 6.8 |
+| cavsd2 | fsm | 1 | 270 to 270 | tt | 4.5 |
+| cavsd2 | settle | 4 | 27 to 100 | ff_cold | 4.3 |
+| cavsd2 | flow | 1 | 255 to 255 | tt | 4.2 |
+| cavsd2 | loop1 | 4 | 18 to 78 | ff_cold | 3.0 |
+| cavsd2 | clkgen | 4 | 40 to 46 | tt | 2.9 |
+| cavsd2 | switch_ron | 4 | 21 to 28 | tt | 1.6 |
+| cavsd2 | isolation | 1 | 80 to 80 | tt | 1.3 |
+| cavsd2 | loop2 | 4 | 1 to 4 | ff_cold | 0.1 |
+| cavsd2 | model (fault reruns) | 4 | 73 to 119 | ota1_narrow_cascode ff_cold | 5.7 |
+| cavsd2 | fsm (fault reruns) | 1 | 148 to 148 | cal_threshold_unscaled tt | 2.5 |
+| cavsd2 | loop1 (fault reruns) | 4 | 14 to 22 | ota1_long_cascode ss_cold | 1.1 |
+| cavsd2 | isolation (fault reruns) | 1 | 24 to 24 | swboot_ignores_cal tt | 0.4 |
+| cavsd2 | total | | | | 216.6 |
+| cavsd2_int1 | settle | 3 | 144 to 1011 | ss_hot | 35.2 |
+| cavsd2_int1 | total | | | | 35.2 |
 
 ## Running it
 

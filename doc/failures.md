@@ -582,3 +582,18 @@ The bitstream is chaotic, so any change of a parameter gives another record,
 and one 65,536-point record reads the SNDR within about 1.5 dB. The sndr row
 keeps 2.7 dB or more of margin in both runs. The figure of one corner is not
 comparable between runs to better than that spread.
+
+## CI: the CPU budget still missed after the solver cuts
+
+With the transient code and swing sweeps, the 6 ns drift step, the modulator
+bench's trim copy without its sweep and 12 run slots with the modulator runs at
+higher priority, the clean-clone run of 3ab5853 (beside the shared folder)
+took 1624 s and 154.2 CPU-minutes, and the clean-clone run of 756a51b, with the
+same figure in every row, 1649 s and 164.9 CPU-minutes. The wall time now holds
+with 150 s or more to spare, because the modulator's four transients start
+6 to 7 minutes into the run in place of 10 to 13. The CPU time misses by 4 to
+15 CPU-minutes and moves by 10 CPU-minutes between two runs of nearly the same
+work, so the budget stays on the pending list. The four modulator transients
+(about 56 to 60 CPU-minutes) and the 160 drift transients (about 35) are the
+largest costs left, and whether 12 slots cost CPU time against 8 was not
+measured.
