@@ -597,3 +597,13 @@ work, so the budget stays on the pending list. The four modulator transients
 (about 56 to 60 CPU-minutes) and the 160 drift transients (about 35) are the
 largest costs left, and whether 12 slots cost CPU time against 8 was not
 measured.
+
+## Settle macro bench: the bias source resistance hid the miss
+
+The first run of the settle_macro bench read 0.978 mV at ss_hot (run
+ss_hot_1), inside the 1 mV limit that an earlier measurement of the whole
+macro had missed. Its bias pin took the 10 uA source and, like the other decks,
+a 10 Mohm source resistance to vdd beside it, which adds about 1% to the bias.
+Near 100 ns int1's error falls about e-fold every 10 ns, so that 1% moved the
+reading by a tenth. The bench now drives exactly 10 uA into the pin and reads
+1.0605 mV (run ss_hot_2).
