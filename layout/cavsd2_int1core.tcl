@@ -6,12 +6,12 @@ cellname rename (UNNAMED) cavsd2_int1core
 # OTA1 groups: width a side, length, fingers a side (a multiple of 4 where
 # the group is interdigitated)
 array set ota {
-    tail {296 2 16}
+    tail {325.6 2 16}
     pair {560 1 28}
-    sink {1144 3 48}
-    casn {300 1 16}
-    top  {245 3 16}
-    casp {1500 1 76}
+    sink {1258.4 3 48}
+    casn {330 1 16}
+    top  {269.5 3 16}
+    casp {1650 1 76}
 }
 set tgate_n {16 0.15}
 set tgate_p {16 0.35}
