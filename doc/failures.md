@@ -597,3 +597,30 @@ work, so the budget stays on the pending list. The four modulator transients
 (about 56 to 60 CPU-minutes) and the 160 drift transients (about 35) are the
 largest costs left, and whether 12 slots cost CPU time against 8 was not
 measured.
+
+## OTA1 settle at ss_hot in the modulator
+
+settle at ss_hot read 0.8989 mV on the extracted core (sign-off run of
+3ab5853, and `signoff sim` on 54a4f27), and a copy of the settle deck with
+cavsd2_top's wire loads on the phase, DAC-drive and bias lines and 100 ohm
+sources read 0.98 mV on 54a4f27, so inside the modulator the row had no
+margin left. The error 100 ns after the step is mostly the end of slewing:
+each output slews on half the tail, 50 uA at ss_hot, into its 2.0 pF load,
+Ci1 and about 0.66 pF of extracted wiring, and with the folded branch at
+0.52 of the tail the slewing side's NMOS cascode keeps about 10 uA. On copies
+of the deck with the extracted OTA1's widths scaled, the tail 1.2 times wider
+read 0.14 mV, the folded branch 1.2 times wider alone 1.41 mV (its devices
+load the outputs), and with the tail and the branch 1.1 times wider, 0.26 mV
+with the pair as it is and 0.30 mV with the pair widened too, whose gate
+loads the summing nodes.
+
+The tail and the folded branch now carry 1.1 times their current at the same
+densities, the pair is unchanged, and the trim DAC's unit is 5.2 um wide in
+place of 4.64, so that the step holds against the pair's 9% more gm. On
+bfe528d, one bench at one corner, settle reads 0.0389, 0.2584, 0.0453 and
+0.0002 mV at tt, ss_hot, ss_cold and ff_cold, and the deck with the top's
+loads 0.30 mV at ss_hot. pm_ota1 reads 66.77 degrees at ff_cold (67.86
+before), ota1_swing 0.4589 V and ota1_noise 8.866 uV at ss_hot (0.459 V and
+8.884 uV), sndr on the model 80.71 dB at ss_hot, and the trim bench's mean
+step at ss_hot 0.742 to 0.745 mV over two samples (0.735 to 0.745 mV over 40
+before). OTA1 and the trim DAC draw 21.6 uA more at tt in loop1.
