@@ -15,9 +15,8 @@ cavsd2 settle_macro: int1 inside cavsd2_top 100 ns after a full DAC step, agains
 * START
 * The record starts from the operating point, with int1's outputs at the rail,
 * and CMFB1 brings their common mode within 2 mV of its final level by about
-* 7 us. int1 preset as in the offset deck, with 6 or 10 cycles after it, read
-* 0.01 to 0.07 mV away from the 40-cycle run ss_hot_2, one ss_hot run each,
-* with the common mode still moving by about 20 mV, so the 40 cycles stay.
+* 7 us. A preset of int1 as in the offset deck leaves that common mode moving
+* by about 20 mV in the stretched phases, so the bench runs 40 cycles first.
 .param period=244.140625n tclock=100n cycles=40 stretch=1.6u
 .param tfirst={tclock+(cycles-1)*period+period/2}
 .param tlast={tclock+cycles*period+stretch}
@@ -41,9 +40,8 @@ rrefp refp_s vrefp 50
 rrefn refn_s vrefn 50
 rcm cm_s vcm 50
 rcmi cmi_s vcmi 50
-* Exactly 10 uA into the pin. The 10 Mohm source resistance to vdd of the
-* other decks adds about 1% to the bias, which took the error at ss_hot from
-* 1.06 to 0.98 mV (runs ss_hot_2 and ss_hot_1).
+* Exactly 10 uA into the pin. A 10 Mohm source resistance to vdd beside it
+* adds about 1% to the bias, which lowers the error at ss_hot by about a tenth.
 ibias vdd ibias 10u
 
 * CLOCK
@@ -91,8 +89,7 @@ xdoutbload doutb 0 0 bench bench doutbn sky130_fd_sc_hd__inv_1
 
 .save v(xtop.p2) v(xtop.out1p) v(xtop.out1n)
 
-* KLU took 111 s in place of 140 s at ss_hot, with the same error to 0.0001 mV
-* (runs ss_hot_3 and ss_hot_2).
+* KLU runs 20 to 30% faster here, with the same error to 0.0001 mV at ss_hot.
 .options klu
 .tran 0.2n {tend} 0 0.5n
 

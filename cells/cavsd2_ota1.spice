@@ -30,11 +30,9 @@ Xcaspn_3 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=412.5 l=1 ad=119.625 as=11
 
 * OUTPUT LOAD
 * Two 0.4 pF units across the outputs and one to ground a side give 2.0 pF a
-* side in differential mode, which brings the sampled noise under 11 uV at the
-* 110 C crossings (Corner crossings notes). The tail and the folded branch
-* carry 10% more current than in those crossing runs, which takes settle at
-* ss_hot on the extracted core from 0.90 to 0.26 mV (Design failures notes,
-* OTA1 settle at ss_hot in the modulator).
+* side in differential mode, for the sampled noise at the 110 C crossings
+* (Corner crossings notes). The tail's 110 uA slews it within the settle rows
+* at ss_hot, the macro's included.
 Xloadd outp outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 Xloadd2 outp outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 Xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99

@@ -5,16 +5,11 @@
 * trimstep, nominal). With standard-threshold cascodes the units ran in triode at
 * 0.14 to 0.23 V, and the MSB then carried 2% less current a unit than the lower
 * bits together, so the 31-to-32 step fell to 0.26 mV.
-* The mid-code step then rests on the 63 units' random mismatch: at 9.8 um2 a
+* The mid-code step then rests on the 63 units' random mismatch. At 9.8 um2 a
 * unit (w 1.75, l 5.6) its spread was 0.20 of a step over 40 samples at ss_cold,
-* and one sample read -0.52. At 52 um2 (w 4.64, l 11.2) the same 40 samples
-* spread by 0.10 of a step, -0.27 to 0.18 (ss_hot -0.21 to 0.14), in the trim
-* bench. That width is 1.33 times the W/L of the short unit, and the unit still
-* carried 8% less current at L = 11.2: the mean step at ss_cold was 0.655 mV
-* against 0.710 mV.
-* The unit is now 5.2 um wide. OTA1's tail at 110 uA gives the pair 9% more gm,
-* and the wider unit holds the mean step where it was at ss_hot and ss_cold
-* (Design failures notes, OTA1 settle at ss_hot in the modulator).
+* with one sample at -0.52, and at 52 um2 (w 4.64, l 11.2) 0.10 of a step. The
+* unit is 5.2/11.2, so that against the gm of OTA1's pair at its 110 uA tail
+* the mean step is about 0.74 mV at ss_hot.
 
 * BIT 0
 Xinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement, static
