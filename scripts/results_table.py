@@ -13,7 +13,7 @@ import tomllib
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 # benches whose decks instantiate int1 simulate the core extracted from layout
-EXTRACTED = {"modulator", "offset", "isolation", "settle", "sampler", "trim"}
+EXTRACTED = {"modulator", "offset", "isolation", "settle", "settle_macro", "sampler", "trim"}
 
 # where a figure comes from, by row where the bench alone does not tell
 ROW_TAGS = {
