@@ -328,3 +328,10 @@ failure notes, the pending list) with one clean-clone CI run of commit
      - No change: the adopted OTA1 keeps every density, so vbp, vbpc, vbnc
        and vbn and the bias cell stay as they were, and OTA2 is untouched.
      - row pm_ota2 at every corner.
+   * - E6
+     - int1 inside cavsd2_top, with its wire loads, read 1.06 mV at ss_hot
+       after a full DAC step.
+     - serious
+     - OTA1's tail and folded branch carry 1.1 times their current at the
+       same densities.
+     - row settle_macro at every corner.

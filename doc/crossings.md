@@ -224,6 +224,26 @@ it) on the adopted OTA1:
 The model took OTA1's A0 of 66.82 dB, a slew rate of 22.7 V/us and a settling
 time constant of 9.47 ns from the same run, and calibrated to code 31.
 
+## OTA1 at 1.1 times its current
+
+OTA1's tail and folded branch now carry 1.1 times the current of the attempt
+above, at the same densities, for the settle rows at ss_hot. loop1 and the
+settle deck were run again at the four crossings on commit c221ba7 by
+
+    CROSSINGS_JOBS=2 bash scripts/crossings.sh loop1 settle
+
+| Bench | Figure | Limit | ff_hot_low | ff_hot_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| loop1 | pm_ota1 (deg) | ≥ 60 | 68.74 | 68.15 | 69.01 | 68.70 |
+| loop1 | pm_cmfb1 (deg) | ≥ 60 | 84.09 | 83.87 | 83.17 | 81.59 |
+| loop1 | ota1_swing (V) | ≥ 0.45 | 0.4631 | 0.4814 | 0.4589 | 0.5584 |
+| loop1 | ota1_noise (uV) | ≤ 11 | 10.25 | 10.342 | 9.987 | 6.964 |
+| settle | settle (mV) | ≤ 1 | 0.0648 | 0.0461 | 0.0665 | 0.0200 |
+
+Every row holds at every crossing. The sampler and offset crossings above,
+which also simulate the core, were not run again on this OTA1; the other
+blocks' cells did not change.
+
 ## Mismatch
 
 Eight fixed-seed samples, with the scratch rows of `scripts/crossings.sh`

@@ -82,6 +82,14 @@ devices, low resistors and capacitors, -40 C, 1.98 V). The specification
 states power at tt alone, offset before trim at tt and ss_cold, and the trim
 and calibration rows at the slow corners.
 
+Both settle rows use the same step: a full DAC step against a full-scale input
+of the opposite sign (0.6 V on int1), read 100 ns after p2 rises through
+vdd/2. settle measures int1 with the bench's own clock gate and DAC drive,
+against its value 1.65 us after the step. settle_macro measures int1 inside
+cavsd2_top with the macro's wire loads and the bit set at the latch's inputs,
+against its mean 0.9 to 1.0 us after the step, and takes the larger error of
+a falling and a rising step.
+
 Sources: *extracted* is a bench that simulates the merged extraction of the
 drawn first-integrator core with the other blocks as schematics; *schematic* a
 bench of blocks that are not drawn; *model* the real-number model, with
@@ -237,9 +245,9 @@ found on the model with each sample's trim table.
 
 ![int1 settling after a full DAC step](plots/settle.png)
 
-int1's output after a full DAC step on the extracted core at the four corners,
-and its distance from the final value; the settle row reads it 100 ns after p2
-rises.
+int1's output after a full DAC step against a full-scale input of the opposite
+sign (0.6 V on int1), on the extracted core at the four corners, and its
+distance from the final value; the settle row reads it 100 ns after p2 rises.
 
 ![Sampler output spectrum](plots/sampler.png)
 

@@ -165,25 +165,26 @@ transistor transient took 687 and 691 s and the block simulations about 90 s.
 
 ## Planted fault
 
-`tests/faults/ota1_narrow_cascode.patch` narrows OTA1's NMOS cascodes from 300 to
+`tests/faults/ota1_narrow_cascode.patch` narrows OTA1's NMOS cascodes from 330 to
 35 um in the schematic and in the layout table, so its fault entry rebuilds the
-extracted core first. We ran the model bench at ss_hot on a copy of the tree
-with OTA1's folded branch at three quarters of its current (the cell of this
-release), with and without the patch and `make extracted` run:
+extracted core first. We ran the model bench at ss_hot on commit bfe528d (the
+OTA1 of this release, tail at 110 uA), with and without the patch and `make
+extracted` run:
 
 | Figure | Without the patch | With the patch |
 |---|---|---|
-| ota1_a0_db | 67.32 | 42.01 |
-| white_nv | 24.37 | 40.86 |
-| sndr_db | 80.62 | 77.04 |
+| ota1_a0_db | 67.33 | 40.09 |
+| white_nv | 23.47 | 45.43 |
+| sndr_db | 80.71 | 75.89 |
 
-The model is not sensitive to one flaw of OTA1 alone. On the same tree,
-cascodes of 40 um read 79.57 dB (44.63 dB of gain), folding sinks of length
-0.3 um in place of 3 um read 79.70 dB (a flicker corner of 40.8 kHz), an input
+The model is not sensitive to one flaw of OTA1 alone. On the previous OTA1
+(tail at 100 uA, cascodes of 300 um), cascodes of 40 um read 79.57 dB
+(44.63 dB of gain), folding sinks of length 0.3 um in place of 3 um read
+79.70 dB (a flicker corner of 40.8 kHz), an input
 pair of 28 um in place of 280 um read 80.11 dB and PMOS cascodes of a tenth
 of their width read 80.42 dB. Cascodes of 30 um stop OTA1 from completing a
 full DAC step, so the model bench refuses to fit its settling and fails
-without a figure, which is no catch. With the previous OTA1 (commit 66741d4,
+without a figure, which is no catch. With an earlier OTA1 (commit 66741d4,
 cascodes 400 um at the full current), 40 um read 74.14 dB, and the gain table
 of the ss_hot run divided by 10 read 80.43 dB and divided by 30 read 76.20 dB.
 
