@@ -50,15 +50,19 @@ vclock clock_a 0 pulse(0 {vdd} {tclock} 1n 1n {period/2-1n} {period} {cycles})
 vclock_last clock_s clock_a pwl(0 0 {tlast} 0 {tlast+1n} {vdd} {tlast+period/2} {vdd} {tlast+period/2+1n} 0)
 xclockbuf clock_s 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
 
-* BIT AT THE LATCH
-* The bit toggles 20 ns after each rising clock edge, once p2 has fallen, and
-* once more in the pulse between the stretched phases. The buffers hold the
-* latch's set and reset inputs against the comparator's minimum-size output
-* inverters, so the macro's own latch and DAC drive carry the bench's bit.
-vbit bit_a 0 pulse(0 {vdd} {tclock+20n} 1n 1n {period-1n} {2*period} {cycles/2})
-vbit_last bit_s bit_a pwl(0 0 {tlast+20n} 0 {tlast+21n} {vdd})
-xsetbuf bit_s 0 0 bench bench xtop.setp sky130_fd_sc_hd__buf_4
-xresetinv bit_s 0 0 bench bench xtop.resetn sky130_fd_sc_hd__inv_4
+* BIT AT THE COMPARATOR
+* int2's outputs are held 0.3 V apart through 1 kohm against OTA2's high
+* output impedance, in the opposite sense each cycle and once more for the
+* clock pulse between the stretched phases, so the macro's own comparator,
+* latch and DAC drive carry the bit from the rise of p1. A bench driver that
+* fights the latch or the comparator's output stage instead held ngspice for
+* over 30 minutes at ss_cold and ff_cold.
+vout2p_a out2p_a 0 pulse(0.65 0.95 {tclock-period/2} 1n 1n {period-1n} {2*period} {cycles/2})
+vout2p_last out2p_s out2p_a pwl(0 0 {tlast-period/2} 0 {tlast-period/2+1n} 0.3)
+rout2p out2p_s xtop.out2p 1k
+vout2n_a out2n_a 0 pulse(0.95 0.65 {tclock-period/2} 1n 1n {period-1n} {2*period} {cycles/2})
+vout2n_last out2n_s out2n_a pwl(0 0 {tlast-period/2} 0 {tlast-period/2+1n} -0.3)
+rout2n out2n_s xtop.out2n 1k
 
 * INPUT
 * moves a quarter period ahead of each clock edge, in p2

@@ -634,3 +634,22 @@ before), ota1_swing 0.4589 V and ota1_noise 8.866 uV at ss_hot (0.459 V and
 8.884 uV), sndr on the model 80.71 dB at ss_hot, and the trim bench's mean
 step at ss_hot 0.742 to 0.745 mV over two samples (0.735 to 0.745 mV over 40
 before). OTA1 and the trim DAC draw 21.6 uA more at tt in loop1.
+
+## Settle macro bench: a bench driver fighting the latch stalled ngspice
+
+The settle_macro bench first set the bit with sky130_fd_sc_hd drivers on the
+latch's inputs, against the comparator's output inverters. In the clean-clone
+CI run of fdaeebf its runs at ss_cold and ff_cold had not finished after 30
+minutes, and the run at ss_hot took 259 s alone, where the same deck on the
+core before took 98 s: the transient needed 8 to 17 Newton iterations a time
+point, with the bench's nodes, the clock generator's and the DAC drive's
+zigzagging from step to step. A run that drove the latch's outputs instead was
+stopped unfinished after 3.5 minutes at ss_cold, while the same deck with no
+driver ran in 95 s. The bench now sets the bit ahead of the comparator,
+holding int2's outputs 0.3 V apart through 1 kohm against OTA2's high output
+impedance, so no cell fights a driver. With that change it read 0.0401 and
+0.0015 mV at tt and ff_cold in about 100 and 200 s (`signoff sim` on the deck
+as committed), and 0.3295 and 0.0408 mV at ss_hot and ss_cold in 92 and 98 s
+(the CI run's decks with the change, run by ngspice), against 0.3309 mV at
+ss_hot with the latch drivers. On the core before (7cbc0c8's decks, changed
+alike) it read 1.0583 mV at ss_hot against 1.0604 mV.
