@@ -18,40 +18,49 @@ datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 ## State of this release
 
-The *sign-off run* is one `bash .ci/run` on a clean clone of commit 3ab5853
+The *sign-off run* is one `bash .ci/run` on a clean clone of commit d3c70c4
 beside the shared folder, with an empty HOME, on 8 cores. Both configurations
-read SIGNOFF PASS: the modulator's (39 of 39 rows, the lock compared, all four
+read SIGNOFF PASS: the modulator's (40 of 40 rows, the lock compared, all four
 of its planted faults caught) and the drawn core's (DRC, LVS, extraction, its
 rows and its layout fault). Every figure in this README and in the datasheet
-comes from that run unless it names another. It took 1624 s and 154.2
-CPU-minutes. The last clean-clone run, of commit 756a51b (`git clone -q .
-/tmp/cavsd2-ci`, with no shared folder beside it, so the lock was not compared
-there), took 1649 s and 164.9 CPU-minutes and read SIGNOFF PASS for both
-configurations with the same figure in every row (values.csv compared); its
-CPU table is below. The CI budget is 30 minutes and 150 CPU-minutes on 8 cores:
-both runs hold the wall time and miss the CPU time, by 4.2 and 14.9
-CPU-minutes, so ci_budget stands on `signoff/pending`.
+comes from that run unless it names another. It took 1504 s and 152.3
+CPU-minutes. The CI budget is 30 minutes and 150 CPU-minutes on 8 cores: the
+run holds the wall time and misses the CPU time by 2.3 CPU-minutes, so
+ci_budget stands on `signoff/pending`. Earlier clean-clone runs of the same
+benches less settle_macro took 1624 s and 154.2 CPU-minutes (3ab5853) and
+1649 s and 164.9 CPU-minutes (756a51b); the CPU time of the same work moves by
+about 10 CPU-minutes from run to run on this machine.
 
-Earlier clean-clone runs with the dc sweeps and the 2 ns drift step read
-SIGNOFF PASS with the same figure in every row as one another: 1589 s and
-144.4 CPU-minutes (6889abb), 1602 s and 147.7 (5ebbffd), 1892 s and 176.7
-(c10648b) and 2203 s and 203.7 (d1b395c); the CPU time of the same work rose
-from run to run on this machine. Against the clean-clone run of 05a639e, with
-the same benches as those (stopped before its verdict, after its offset, trim,
-model and modulator runs had finished), the sign-off run's 160 drift offsets moved by a
-median of 0.6 uV and at most 16.2 uV (trim, ss_hot sample 20), the trim steps
-not at all, and its sndr figures by 0.01 to 1.02 dB: the model's SNDR from
-one record changes by up to 1.5 dB when a block parameter moves by 1 nV of
-offset or 0.01% of gain, so its figure carries that spread (design failures
-notes). A longer step limit for the modulator's transient saved 21 to 28% of
-its longest run but moved the common modes by 1.7 to 8.0 mV, so it is not used.
+The model's SNDR from one record changes by up to 1.5 dB when a block
+parameter moves by 1 nV of offset or 0.01% of gain, so each sndr figure
+carries that spread (design failures notes). A longer step limit for the
+modulator's transient saved 21 to 28% of its longest run but moved the common
+modes by 1.7 to 8.0 mV, so it is not used.
 
 The specification's rows are all met. Beside ci_budget, `signoff/pending` holds
 the stretch row sndr_stretch (84 dB on the model), which gates nothing; the model
-reads 81.14 to 82.34 dB over the corners, and quantization and kT/C noise alone
+reads 80.71 to 82.49 dB over the corners, and quantization and kT/C noise alone
 allow about 82 dB at -6 dBFS.
 
 Changes in this release:
+
+- OTA1's tail (110 uA) and folded branch carry 1.1 times their former current
+  at the same densities, with every capacitor as before, so int1 is within
+  0.33 mV of its final value 100 ns after a full DAC step at ss_hot inside the
+  macro, and within 0.26 mV on the settle deck. The trim DAC's unit is
+  5.2/11.2 in place of 4.64/11.2, which keeps the trim step at about 0.74 mV
+  at ss_hot against the pair's 9% more gm. The drawn core carries the new
+  sizes, and power at tt is 0.70 mW.
+- The settle_macro bench (`benches/settle_macro.sp`) measures int1 inside
+  cavsd2_top as it ships, with its wire loads and the extracted core, after a
+  full DAC step each way, and gives the row settle_macro at every corner. It
+  sets the bit by holding int2's outputs apart through 1 kohm, so the macro's
+  own comparator, latch and DAC drive carry it.
+- The datasheet says which step both settle rows use.
+- loop1 and the settle deck were run again at the corner crossings on the new
+  OTA1 (corner crossings notes).
+
+The previous release added:
 
 - The real-number model (`model/cavsd2_model.sv`, real-number model notes in
   `doc/model.md`): two delaying integrators with the DC gain curve of each
@@ -77,8 +86,8 @@ Changes in this release:
 - `measure/sndr.py` measures SNDR from a Hann-windowed FFT of the bitstream and
   refuses an empty or truncated stream, a tone in the wrong bin or of the
   wrong sign.
-- OTA1's folded branch runs at 3/4 of its current with a second 0.4 pF load
-  across the outputs, which brings its sampled noise under 11 uV at the 110 C
+- OTA1's folded branch ran at 3/4 of its current with a second 0.4 pF load
+  across the outputs, which brought its sampled noise under 11 uV at the 110 C
   crossings (the third of three recorded attempts, corner crossings notes). It
   is drawn into the core, and loop1's swing sweep runs at reltol 1e-6.
 - The settle deck starts from the offset bench's preset state, six cycles
@@ -86,7 +95,7 @@ Changes in this release:
 - Two planted faults come with the new parts: ota1_narrow_cascode (a model
   figure, sndr) and cal_threshold_unscaled (the FSM, fsm_bench).
 - `make layout` writes Magic's output to build/layout/magic.log.
-- The trim DAC's unit sources are 52 um2 in place of 9.8 um2, which halves the
+- The trim DAC's unit sources were 52 um2 in place of 9.8 um2, which halved the
   spread of the mid-code step over the 40 samples (design failures notes).
 - The model bench runs OTA1's deck beside its other three block simulations,
   and the modulator bench runs its block simulations beside the transistor
@@ -100,9 +109,9 @@ Changes in this release:
   iterations of the dc sweep, which solved every code from the start by gmin
   stepping; the offsets agree within 18 nV (design failures notes). The drift
   transients of the offset and trim decks run at a 6 ns step limit in place
-  of 2 ns; over the 160 samples of the sign-off run the offsets moved by a
-  median of 0.6 uV and at most 16.2 uV, against limits of 1 mV and more. The swing
-  sweeps of loop1 and of the model's OTA2 deck step the same way, in 3 to 10%
+  of 2 ns; over the 160 samples of the sign-off run of 3ab5853 the offsets
+  moved by a median of 0.6 uV and at most 16.2 uV, against limits of 1 mV and
+  more. The swing sweeps of loop1 and of the model's OTA2 deck step the same way, in 3 to 10%
   of the iterations, with the same swing and A0.
 - `scripts/signoff.sh` gives the modulator's configuration half as many run
   slots again as cores, and the modulator bench raises its own priority, so
@@ -144,41 +153,42 @@ instantiate int1 and so simulate the merged extraction of the drawn core;
 alone; *model* marks the real-number model with parameters from the block
 simulations of the same corner in the same run, *extracted + model* the
 calibration search on the model with each sample's 64-code trim table from
-the extracted core, and *routed layout* the FSM's OpenROAD flow. settle at
-ss_hot reads 0.90 mV against its 1 mV limit (the OTA1 of this release, with
-its second output load), the smallest margin of any row.
+the extracted core, and *routed layout* the FSM's OpenROAD flow. The
+smallest margins are ota1_swing at ss_hot (0.4589 V against 0.45 V) and
+pm_ota2 at ff_cold (60.38 degrees against 60).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Tag |
 |---|---|---|---|---|---|---|
-| sndr (dB) | ≥ 78 | 81.86 | 81.14 | 82.34 | 81.35 | model |
-| sndr_stretch (dB) | ≥ 84 | 81.86 | 81.14 | 82.34 | 81.35 | model |
-| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.304 to 1.758 |  | -1.343 to 1.729 |  | extracted |
-| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  | -0.3544 to 0.3704 | -0.2696 to 0.3774 |  | extracted + model |
-| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  | 0.0038 to 0.4997 | 0.0008 to 0.5768 |  | extracted + model |
+| sndr (dB) | ≥ 78 | 82.05 | 80.71 | 82.49 | 81.84 | model |
+| sndr_stretch (dB) | ≥ 84 | 82.05 | 80.71 | 82.49 | 81.84 | model |
+| offset_pre (mV), 40 samples | -18 to 18 at tt, ss_cold | -1.733 to 1.842 |  | -1.768 to 1.81 |  | extracted |
+| offset_cal (mV), 40 samples | -1 to 1 at ss_hot, ss_cold |  | -0.3598 to 0.3777 | -0.2775 to 0.3753 |  | extracted + model |
+| cal_steps (steps), 40 samples | ≤ 1 at ss_hot, ss_cold |  | 0.0044 to 0.5084 | 0.0027 to 0.5737 |  | extracted + model |
 | cal_cycles (cycles), 40 samples | ≤ 25000 at ss_hot, ss_cold |  | 24800 to 24800 | 24800 to 24800 |  | extracted + model |
-| settle (mV) | ≤ 1 | 0.0208 | 0.8989 | 0.0492 | 0.0068 | extracted |
-| sfdr_switch (dB) | ≥ 80 | 125.2 | 119.1 | 121.3 | 114.4 | extracted |
-| pm_ota1 (deg) | ≥ 60 | 70.27 | 71.8 | 72.27 | 67.86 | schematic |
-| pm_cmfb1 (deg) | ≥ 60 | 81.41 | 79.77 | 77.23 | 82.87 | schematic |
+| settle (mV) | ≤ 1 | 0.0389 | 0.2584 | 0.0453 | 0.0002 | extracted |
+| sfdr_switch (dB) | ≥ 80 | 125.6 | 119.1 | 121.4 | 114.8 | extracted |
+| pm_ota1 (deg) | ≥ 60 | 69.31 | 70.89 | 71.09 | 66.77 | schematic |
+| pm_cmfb1 (deg) | ≥ 60 | 82.41 | 80.66 | 78.26 | 83.98 | schematic |
 | pm_ota2 (deg) | ≥ 60 | 62.67 | 63.5 | 63.94 | 60.38 | schematic |
 | pm_cmfb2 (deg) | ≥ 60 | 79.41 | 78.07 | 76.98 | 80.89 | schematic |
-| power (mW) | ≤ 1 at tt | 0.6637 |  |  |  | extracted |
-| dc_error_tt (%FS) | ≤ 1 at tt | 0.03662 |  |  |  | extracted |
-| dc_error (%FS) | ≤ 2 | 0.03662 | 0.02441 | 0.03662 | 0.01221 | extracted |
-| model_agree (%FS) | ≤ 1 | 0.01221 | 0.01221 | 0 | 0.01221 | extracted vs model |
-| startup (us) | ≤ 20 | 8.738 | 8.005 | 9.226 | 9.226 | extracted |
+| power (mW) | ≤ 1 at tt | 0.7029 |  |  |  | extracted |
+| dc_error_tt (%FS) | ≤ 1 at tt | 3.796e-10 |  |  |  | extracted |
+| dc_error (%FS) | ≤ 2 | 3.796e-10 | 0.03662 | 0.03662 | 0.03662 | extracted |
+| model_agree (%FS) | ≤ 1 | 0.04883 | 0 | 0 | 0.01221 | extracted vs model |
+| startup (us) | ≤ 20 | 8.738 | 8.493 | 9.47 | 8.982 | extracted |
 | fsm_bench (failures) | ≤ 0 at tt | 0 |  |  |  | model |
 | fsm_reset (bits) | ≤ 0 at tt | 0 |  |  |  | RTL and netlist |
 | flow_violations (violations) | ≤ 0 at tt | 0 |  |  |  | routed layout |
 | flow_setup (ns) | ≥ 0 at tt | 71.7 |  |  |  | routed layout |
 | flow_hold (ns) | ≥ 0 at tt | 0.2294 |  |  |  | routed layout |
-| cal_isolation (mV) | ≤ 0.1 at tt | 0.0056 |  |  |  | extracted |
-| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 0.5878 to 0.7319 | 0.4797 to 0.6443 |  | extracted |
-| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  | -0.207 to 0.1425 | -0.2695 to 0.1848 |  | extracted |
-| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 21.72 to 23.32 | 18.97 to 20.65 |  | extracted |
+| settle_macro (mV) | ≤ 1 | 0.0401 | 0.3295 | 0.0408 | 0.0015 | extracted |
+| cal_isolation (mV) | ≤ 0.1 at tt | 0.0055 |  |  |  | extracted |
+| trim_monotonic (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 0.5983 to 0.7323 | 0.4865 to 0.6407 |  | extracted |
+| trim_mid_step (steps), 40 samples | -0.5 to 0.5 at ss_hot, ss_cold |  | -0.198 to 0.1348 | -0.2589 to 0.1765 |  | extracted |
+| trim_range (mV), 40 samples | ≥ 0 at ss_hot, ss_cold |  | 21.21 to 23.5 | 18.37 to 20.65 |  | extracted |
 | sampler_tone (mV) | 508 to 562 | 534.5 | 534.6 | 534.6 | 534.5 | extracted |
-| ota1_swing (V) | ≥ 0.45 | 0.5215 | 0.459 | 0.5388 | 0.5585 | schematic |
-| ota1_noise (uV) | ≤ 11 | 8.503 | 8.884 | 6.82 | 7.893 | schematic |
+| ota1_swing (V) | ≥ 0.45 | 0.5214 | 0.4589 | 0.5387 | 0.5584 | schematic |
+| ota1_noise (uV) | ≤ 11 | 8.483 | 8.866 | 6.794 | 7.872 | schematic |
 | swboot_stress (V) | ≤ 1.98 | 1.8 | 1.625 | 1.655 | 1.98 | extracted |
 | swboot_ron (kOhm) | ≤ 0.5 | 0.3883 | 0.316 | 0.1448 | 0.06013 | schematic |
 | tgate1_tau (ns) | ≤ 4 at ss_cold |  |  | 2.128 |  | schematic |
@@ -191,42 +201,43 @@ its second output load), the smallest margin of any row.
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-CPU time by bench of the last clean-clone run (commit 756a51b), made from its
+CPU time by bench of the sign-off run (commit d3c70c4), made from its
 run folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
 build/signoff/cavsd2_int1` (generated). A run's seconds are its wall time beside
 the other runs, or, for the model and modulator benches, which run two ngspice
 processes at a time, and the flow, which runs its tools on two cores, the CPU
 time of their processes (cpu_seconds in the run's log). With 12 run slots on 8
 cores and the modulator runs ahead of the rest, a deck's span is longer than
-its CPU time (the sampler's 627 to 670 s against 332 to 428 s with 8 slots in
-the run of d1b395c), and the drawn core's configuration runs at lower priority, so its settle runs'
-spans are longer still. The table is therefore an upper bound; `.ci/run`
-printed 164.9 CPU-minutes for the whole run, pytest, the layout and its
-extraction included, and 1649 s of wall time.
+its CPU time (settle_macro took 92 to 200 s alone at one corner against 265 to
+330 s here), and the drawn core's configuration runs at lower priority, so its
+settle runs' spans are longer still. The table is therefore an upper bound;
+`.ci/run` printed 152.3 CPU-minutes for the whole run, pytest, the layout and
+its extraction included, and 1504 s of wall time.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 803 to 1086 | ff_cold | 60.1 |
-| cavsd2 | sampler | 4 | 627 to 670 | ss_cold | 43.2 |
-| cavsd2 | trim | 80 | 18 to 44 | ss_hot_sample_36 | 38.1 |
-| cavsd2 | offset | 80 | 11 to 34 | tt_sample_1 | 25.6 |
-| cavsd2 | comp | 4 | 122 to 201 | tt | 11.4 |
-| cavsd2 | model | 4 | 79 to 152 | ff_cold | 6.8 |
-| cavsd2 | fsm | 1 | 270 to 270 | tt | 4.5 |
-| cavsd2 | settle | 4 | 27 to 100 | ff_cold | 4.3 |
-| cavsd2 | flow | 1 | 255 to 255 | tt | 4.2 |
-| cavsd2 | loop1 | 4 | 18 to 78 | ff_cold | 3.0 |
-| cavsd2 | clkgen | 4 | 40 to 46 | tt | 2.9 |
-| cavsd2 | switch_ron | 4 | 21 to 28 | tt | 1.6 |
-| cavsd2 | isolation | 1 | 80 to 80 | tt | 1.3 |
-| cavsd2 | loop2 | 4 | 1 to 4 | ff_cold | 0.1 |
-| cavsd2 | model (fault reruns) | 4 | 73 to 119 | ota1_narrow_cascode ff_cold | 5.7 |
-| cavsd2 | fsm (fault reruns) | 1 | 148 to 148 | cal_threshold_unscaled tt | 2.5 |
-| cavsd2 | loop1 (fault reruns) | 4 | 14 to 22 | ota1_long_cascode ss_cold | 1.1 |
+| cavsd2 | modulator | 4 | 742 to 1051 | ff_cold | 55.4 |
+| cavsd2 | sampler | 4 | 601 to 680 | ss_cold | 43.1 |
+| cavsd2 | trim | 80 | 16 to 29 | ss_hot_sample_5 | 28.7 |
+| cavsd2 | offset | 80 | 11 to 23 | tt_sample_5 | 20.9 |
+| cavsd2 | settle_macro | 4 | 265 to 330 | ff_cold | 19.1 |
+| cavsd2 | comp | 4 | 96 to 116 | tt | 7.0 |
+| cavsd2 | model | 4 | 64 to 130 | ff_cold | 5.6 |
+| cavsd2 | fsm | 1 | 288 to 288 | tt | 4.8 |
+| cavsd2 | flow | 1 | 248 to 248 | tt | 4.1 |
+| cavsd2 | settle | 4 | 25 to 112 | ff_cold | 3.2 |
+| cavsd2 | loop1 | 4 | 16 to 78 | ss_cold | 2.9 |
+| cavsd2 | clkgen | 4 | 38 to 40 | tt | 2.6 |
+| cavsd2 | switch_ron | 4 | 19 to 22 | ff_cold | 1.3 |
+| cavsd2 | isolation | 1 | 46 to 46 | tt | 0.8 |
+| cavsd2 | loop2 | 4 | 1 to 2 | ff_cold | 0.1 |
+| cavsd2 | model (fault reruns) | 4 | 57 to 104 | ota1_narrow_cascode ff_cold | 4.7 |
+| cavsd2 | fsm (fault reruns) | 1 | 123 to 123 | cal_threshold_unscaled tt | 2.1 |
+| cavsd2 | loop1 (fault reruns) | 4 | 13 to 20 | ota1_long_cascode ss_cold | 1.1 |
 | cavsd2 | isolation (fault reruns) | 1 | 24 to 24 | swboot_ignores_cal tt | 0.4 |
-| cavsd2 | total | | | | 216.6 |
-| cavsd2_int1 | settle | 3 | 144 to 1011 | ss_hot | 35.2 |
-| cavsd2_int1 | total | | | | 35.2 |
+| cavsd2 | total | | | | 207.8 |
+| cavsd2_int1 | settle | 3 | 119 to 865 | ss_hot | 30.3 |
+| cavsd2_int1 | total | | | | 30.3 |
 
 ## Running it
 

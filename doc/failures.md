@@ -633,7 +633,10 @@ loads 0.30 mV at ss_hot. pm_ota1 reads 66.77 degrees at ff_cold (67.86
 before), ota1_swing 0.4589 V and ota1_noise 8.866 uV at ss_hot (0.459 V and
 8.884 uV), sndr on the model 80.71 dB at ss_hot, and the trim bench's mean
 step at ss_hot 0.742 to 0.745 mV over two samples (0.735 to 0.745 mV over 40
-before). OTA1 and the trim DAC draw 21.6 uA more at tt in loop1.
+before). OTA1 and the trim DAC draw 21.6 uA more at tt in loop1. In the
+sign-off run of d3c70c4, int1 inside the whole macro (settle_macro) reads
+0.0401, 0.3295, 0.0408 and 0.0015 mV at tt, ss_hot, ss_cold and ff_cold, and
+power at tt 0.7029 mW.
 
 ## Settle macro bench: a bench driver fighting the latch stalled ngspice
 
