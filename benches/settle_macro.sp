@@ -93,7 +93,7 @@ xdoutbload doutb 0 0 bench bench doutbn sky130_fd_sc_hd__inv_1
 
 .save v(xtop.p2) v(xtop.out1p) v(xtop.out1n)
 
-* KLU runs 20 to 30% faster here, with the same error to 0.0001 mV at ss_hot.
+* KLU for speed
 .options klu
 .tran 0.2n {tend} 0 0.5n
 
