@@ -137,7 +137,13 @@ let error_mv = fall_error_mv
 if rise_error_mv > fall_error_mv
   let error_mv = rise_error_mv
 end
-echo "error_mv = $&error_mv"
+* A step under 550 mV means the bit or the input did not follow the bench,
+* so error_mv is left out and the row has no value.
+if fall_step_mv > 550 & rise_step_mv > 550
+  echo "error_mv = $&error_mv"
+else
+  echo "settle_macro: steps of $&fall_step_mv and $&rise_step_mv mV, not a full DAC step"
+end
 echo "fall_error_mv = $&fall_error_mv"
 echo "rise_error_mv = $&rise_error_mv"
 echo "fall_step_mv = $&fall_step_mv"
