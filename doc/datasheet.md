@@ -63,6 +63,7 @@ model that the calibration and SNDR figures come from.
 | vrefp, vrefn | | 1.10, 0.50 | | V |
 | vcm, vcmi | | 0.80, 0.45 | | V |
 | ibias, into the pin | | 10 | | µA |
+| Source impedance of vinp, vinn, vrefp, vrefn, vcm and vcmi, each pin | | | 50 | Ω |
 
 ## Electrical characteristics
 
@@ -80,7 +81,9 @@ limit, in the row's unit; a negative margin misses it. The corners are tt
 capacitors, 110 C, 1.62 V), ss_cold (the same at -40 C) and ff_cold (fast
 devices, low resistors and capacitors, -40 C, 1.98 V). The specification
 states power at tt alone, offset before trim at tt and ss_cold, and the trim
-and calibration rows at the slow corners.
+and calibration rows at the slow corners. The figures hold with each of vinp,
+vinn, vrefp, vrefn, vcm and vcmi driven through 50 Ω and no decoupling
+capacitor, as the settle, settle_macro and modulator benches drive them.
 
 Both settle rows use the same step: a full DAC step against a full-scale input
 of the opposite sign (0.6 V on int1), read 100 ns after p2 rises through
