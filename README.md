@@ -18,18 +18,19 @@ datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 ## State of this release
 
-The *sign-off run* is one `bash .ci/run` on a clean clone of commit d3c70c4
+The *sign-off run* is one `bash .ci/run` on a clean clone of commit 13e26ea
 beside the shared folder, with an empty HOME, on 8 cores. Both configurations
 read SIGNOFF PASS: the modulator's (40 of 40 rows, the lock compared, all four
 of its planted faults caught) and the drawn core's (DRC, LVS, extraction, its
 rows and its layout fault). Every figure in this README and in the datasheet
-comes from that run unless it names another. It took 1504 s and 152.3
-CPU-minutes. The CI budget is 30 minutes and 150 CPU-minutes on 8 cores: the
-run holds the wall time and misses the CPU time by 2.3 CPU-minutes, so
-ci_budget stands on `signoff/pending`. Earlier clean-clone runs of the same
-benches less settle_macro took 1624 s and 154.2 CPU-minutes (3ab5853) and
-1649 s and 164.9 CPU-minutes (756a51b); the CPU time of the same work moves by
-about 10 CPU-minutes from run to run on this machine.
+comes from that run unless it names another. It took 1279 s and 126.3
+CPU-minutes, inside the CI budget of 30 minutes and 150 CPU-minutes on 8
+cores. The clean-clone run of d3c70c4, which printed the same figures and whose
+benches differ only in settle_macro's check of its steps, took 1504 s and
+152.3 CPU-minutes, and earlier runs of the same benches less settle_macro took
+154.2 (3ab5853) and 164.9 CPU-minutes (756a51b). The CPU time of the same work
+moves by up to 26 CPU-minutes from run to run on this machine, so the
+budget's CPU time is not assured and ci_budget stands on `signoff/pending`.
 
 The model's SNDR from one record changes by up to 1.5 dB when a block
 parameter moves by 1 nV of offset or 0.01% of gain, so each sndr figure
@@ -201,43 +202,43 @@ pm_ota2 at ff_cold (60.38 degrees against 60).
 | comp_decision (ns) | ≤ 20 | 0.4765 | 0.6737 | 1.134 | 0.3368 | schematic |
 | comp_wrong (decisions) | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 
-CPU time by bench of the sign-off run (commit d3c70c4), made from its
+CPU time by bench of the sign-off run (commit 13e26ea), made from its
 run folders by `python3 scripts/cpu_table.py build/signoff/cavsd2` and `...
 build/signoff/cavsd2_int1` (generated). A run's seconds are its wall time beside
 the other runs, or, for the model and modulator benches, which run two ngspice
 processes at a time, and the flow, which runs its tools on two cores, the CPU
 time of their processes (cpu_seconds in the run's log). With 12 run slots on 8
 cores and the modulator runs ahead of the rest, a deck's span is longer than
-its CPU time (settle_macro took 92 to 200 s alone at one corner against 265 to
-330 s here), and the drawn core's configuration runs at lower priority, so its
+its CPU time (settle_macro took 92 to 200 s alone at one corner against 186 to
+274 s here), and the drawn core's configuration runs at lower priority, so its
 settle runs' spans are longer still. The table is therefore an upper bound;
-`.ci/run` printed 152.3 CPU-minutes for the whole run, pytest, the layout and
-its extraction included, and 1504 s of wall time.
+`.ci/run` printed 126.3 CPU-minutes for the whole run, pytest, the layout and
+its extraction included, and 1279 s of wall time.
 
 | Configuration | Bench | Runs | Seconds a run | Slowest run | CPU minutes |
 |---|---|---|---|---|---|
-| cavsd2 | modulator | 4 | 742 to 1051 | ff_cold | 55.4 |
-| cavsd2 | sampler | 4 | 601 to 680 | ss_cold | 43.1 |
-| cavsd2 | trim | 80 | 16 to 29 | ss_hot_sample_5 | 28.7 |
-| cavsd2 | offset | 80 | 11 to 23 | tt_sample_5 | 20.9 |
-| cavsd2 | settle_macro | 4 | 265 to 330 | ff_cold | 19.1 |
-| cavsd2 | comp | 4 | 96 to 116 | tt | 7.0 |
-| cavsd2 | model | 4 | 64 to 130 | ff_cold | 5.6 |
-| cavsd2 | fsm | 1 | 288 to 288 | tt | 4.8 |
-| cavsd2 | flow | 1 | 248 to 248 | tt | 4.1 |
-| cavsd2 | settle | 4 | 25 to 112 | ff_cold | 3.2 |
-| cavsd2 | loop1 | 4 | 16 to 78 | ss_cold | 2.9 |
-| cavsd2 | clkgen | 4 | 38 to 40 | tt | 2.6 |
-| cavsd2 | switch_ron | 4 | 19 to 22 | ff_cold | 1.3 |
-| cavsd2 | isolation | 1 | 46 to 46 | tt | 0.8 |
+| cavsd2 | modulator | 4 | 618 to 898 | ff_cold | 46.5 |
+| cavsd2 | sampler | 4 | 516 to 551 | ff_cold | 35.7 |
+| cavsd2 | trim | 80 | 14 to 21 | ss_cold_sample_18 | 22.7 |
+| cavsd2 | offset | 80 | 8 to 20 | tt_sample_3 | 17.6 |
+| cavsd2 | settle_macro | 4 | 186 to 274 | ff_cold | 14.8 |
+| cavsd2 | comp | 4 | 83 to 93 | tt | 5.8 |
+| cavsd2 | model | 4 | 53 to 106 | ff_cold | 4.6 |
+| cavsd2 | fsm | 1 | 257 to 257 | tt | 4.3 |
+| cavsd2 | flow | 1 | 216 to 216 | tt | 3.6 |
+| cavsd2 | settle | 4 | 21 to 88 | ff_cold | 2.5 |
+| cavsd2 | loop1 | 4 | 20 to 62 | ss_cold | 2.4 |
+| cavsd2 | clkgen | 4 | 32 to 37 | tt | 2.3 |
+| cavsd2 | switch_ron | 4 | 15 to 19 | ff_cold | 1.2 |
+| cavsd2 | isolation | 1 | 39 to 39 | tt | 0.7 |
 | cavsd2 | loop2 | 4 | 1 to 2 | ff_cold | 0.1 |
-| cavsd2 | model (fault reruns) | 4 | 57 to 104 | ota1_narrow_cascode ff_cold | 4.7 |
-| cavsd2 | fsm (fault reruns) | 1 | 123 to 123 | cal_threshold_unscaled tt | 2.1 |
-| cavsd2 | loop1 (fault reruns) | 4 | 13 to 20 | ota1_long_cascode ss_cold | 1.1 |
-| cavsd2 | isolation (fault reruns) | 1 | 24 to 24 | swboot_ignores_cal tt | 0.4 |
-| cavsd2 | total | | | | 207.8 |
-| cavsd2_int1 | settle | 3 | 119 to 865 | ss_hot | 30.3 |
-| cavsd2_int1 | total | | | | 30.3 |
+| cavsd2 | model (fault reruns) | 4 | 46 to 88 | ota1_narrow_cascode ff_cold | 3.9 |
+| cavsd2 | fsm (fault reruns) | 1 | 109 to 109 | cal_threshold_unscaled tt | 1.8 |
+| cavsd2 | loop1 (fault reruns) | 4 | 12 to 16 | ota1_long_cascode ss_cold | 0.9 |
+| cavsd2 | isolation (fault reruns) | 1 | 19 to 19 | swboot_ignores_cal tt | 0.3 |
+| cavsd2 | total | | | | 171.7 |
+| cavsd2_int1 | settle | 3 | 92 to 706 | tt | 24.6 |
+| cavsd2_int1 | total | | | | 24.6 |
 
 ## Running it
 
